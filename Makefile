@@ -1,0 +1,51 @@
+# RUDBIQ build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := bias dda cdta1 cdta2 trim
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/mcore.spice
+CONFIG := signoff/rudbiq.toml
+BENCH ?= function
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlist sim test signoff clean
+
+all: netlist
+	signoff sim $(CONFIG) function --corner tt
+
+netlist: $(NETLISTS)
+
+# xschem runs one after another; several at once can cut a netlist short
+.NOTPARALLEL:
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+cells/divider.spice: cells/divider.py
+	$(PYTHON) cells/divider.py
+
+# scripts write dda, cdta1, cdta2 and trim (bias.sch is drawn by hand)
+.PHONY: schematics
+schematics:
+	$(PYTHON) cells/dda.py
+	$(PYTHON) cells/cdta1.py
+	$(PYTHON) cells/cdta2.py
+
+# mcore is the drawn leaf, so its netlist carries cdta1 and the divider
+build/netlist/mcore.spice: netlist/mcore.spice build/netlist/cdta1.spice cells/divider.spice
+	cat $^ > $@
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,32 @@
+RUDBIQ start-up from a supply ramp
+.include netlist/rudbiq.spice
+
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Iref vdd iref pwl(0 0 10u 10u)
+* ammeter for the filter's own supply current
+Vidd vdd vdd_dut 0
+Vtrim2 trim2 0 pwl(0 0 10u {vdd})
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vsrc src 0 pwl(0 0 10u {vdd/3})
+Rsrc src in 1k
+xdut in out vcm iref trim0 trim1 trim2 vdd_dut 0 rudbiq
+Cload out 0 5p
+Rload out 0 100k
+
+.control
+save v(out) v(in) i(vidd)
+tran 0.1u 1m 0 1u
+meas tran out_final find v(out) at=1m
+let deviation = abs(v(out) - out_final)
+meas tran settle_s when deviation=0.01 fall=last
+meas tran idd avg i(vidd) from=0.9m to=1m
+meas tran in_final find v(in) at=1m
+let settle_us = settle_s * 1e6
+let idd_ua = idd * 1e6
+let offset_mv = (out_final - in_final) * 1e3
+echo "settle_us = $&settle_us"
+echo "idd_ua = $&idd_ua"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and reported
+only faults they could show. A second reading of the plan added two cases (R1 and R2).
+Each row gives the failing case, how serious it was, what changed, and the test or run
+that now covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With x1b carrying the same current as x1a, the divider loop makes N see
+       -1 nF, and the filter has a right-half-plane pole near 29 us.
+     - serious
+     - x1a is the inverting output and x1b = -x1a, so N sees +100 C.
+     - ``cmul`` rows: the phase of Z = (V(IN) - V(N))/i_x1b must lie within 6 deg
+       of -90 deg, and a flipped x1b reads +90 deg.
+   * - F2
+     - The chain V-I, X, Ra, p2, z2 had no inversion, so N saw a negative
+       22 kOhm and latched.
+     - serious
+     - Ra feeds n2 and z2 sinks alpha times the n2 current from N.
+     - ``cdta2_yn`` prints Re{Y_N} at 1 kHz, held positive by the project row
+       ``inductor_sign``. ``stab_loop`` and ``function`` rows.
+   * - F3
+     - The first values gave Q = 0.684 and f0 = 9.72 kHz at the nominal code,
+       because the multiplier's high-frequency conductance adds a series loss.
+     - serious
+     - Cf = 200 pF, gm2 = 53 uS, alpha about 31, Ra = R_deg = 563 kOhm.
+     - ``trim`` rows ``f0`` and ``q`` at every corner.
+   * - F4
+     - N carries (1 - H) IN, up to 1.27 IN near 13 kHz, which overdrives the
+       N-side inputs and the x1b and z2 outputs at 1.3 Vpp.
+     - moderate
+     - x1a, x1b and z2 biased for 45 uA, N-side inputs specified over
+       VCM +- 0.65 V, full scale stated as 1.3 Vpp below 5 kHz and 1.0 Vpp
+       across the band.
+     - ``function`` prints the THD of a 1.0 Vpp 13 kHz sine (project row
+       ``function_band_thd``) and the overshoot of a 0.8 Vpp 1 kHz square
+       (project row ``function_overshoot``).
+   * - F5
+     - Separate VCM copies for the Thevenin return and the p1 reference turn
+       a load on the VCM pin or supply ripple into an offset at OUT.
+     - moderate
+     - p1 and n1 regulate to an unloaded replica of the divider's Thevenin
+       ratio in the same array. The VCM pin takes gate loads only.
+     - ``startup`` prints the OUT offset (project row ``offset``).
+   * - F6
+     - The body capacitance of R_big, or a capacitor across R_small, lags the
+       CDTA1 loop by 15 to 42 deg at its crossover.
+     - serious
+     - Ru = 10 kOhm at 0.5 um width and no capacitor across R_small.
+     - ``stab_mult`` at every corner.
+   * - F7
+     - The filter loop crossed near 4.3 MHz with 33 deg of phase margin.
+     - serious
+     - Cf = 200 pF puts the crossover near 1.5 MHz.
+     - ``stab_loop`` and ``stab_loop_gm`` at every corner, and the square-wave
+       overshoot row.
+   * - F8
+     - The trim table reached only -19 % to +18 %, short of the corners.
+     - serious
+     - Table recentred on the spread.
+     - ``trim`` at the corners. R1 below replaced the table again.
+   * - F9
+     - A 15 uA p1 bias for a 4 MHz crossover cost 64.5 dB of dynamic range.
+     - serious
+     - With the 1.5 MHz crossover p1 runs at about 5 uA and n1 at 1 uA.
+     - ``dr`` at every corner.
+   * - F10
+     - Tap switches at nodes that follow N are off at slow or add a
+       signal-dependent resistance to R_deg alone.
+     - moderate
+     - Every tap switch sits at a virtual ground held at VCM.
+     - ``trim`` prints Q at every code (project row ``q_each_code``), and
+       ``thd`` at slow.
+   * - R1
+     - With F = 0.822 x 1.0545^code the top code gives F = 1.192, so a part at the
+       -20 % crossing trims only to 9.53 kHz, under the 9.6 kHz limit, while
+       every signed-off corner passes.
+     - serious
+     - F = 0.81 x 1.06^code. Code 4 stays nominal (F = 1.023), the -20 % crossing
+       reaches 9.74 kHz, the +22 % crossing 9.88 kHz, and half a step is 3 %.
+     - ``trim`` at the corners, and the crossing runs recorded outside CI.
+   * - R2
+     - A 100 kOhm load from OUT to the VCM pin puts 11 % to 33 % of the OUT
+       signal on VCM, because the pin is an unbuffered divider. Both the DDA and
+       the V-I stage refer to VCM, so f0 and Q rise by 6 % to 22 % and trim
+       cannot correct Q.
+     - serious
+     - The OUT load is specified as 100 kOhm to VSS, and every whole-filter
+       testbench returns it there.
+     - Every whole-filter testbench (``function``, ``trim``, ``cmul``, ``thd``,
+       ``dr``, ``stopband``, ``startup``, ``stab_loop``).

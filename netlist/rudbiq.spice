@@ -1,0 +1,57 @@
+* RUDBIQ 10 kHz low-pass biquad, top level
+
+.subckt rudbiq IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS
+xcore IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N N OUT rudbiq_core
+.ends rudbiq
+
+* The multiplier's two connections are brought out apart from N and OUT, so that benches
+* can put an ammeter in the x1b branch (NMUL) or break the filter loop where OUT drives C
+* (OUTMUL). The product ties them together in rudbiq above.
+.subckt rudbiq_core IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N NMUL OUTMUL
+
+* bias and VCM
+xbias IREF VCM ib_dda ib_mcore ib_cdta2 VDD VSS bias
+
+* OUT - VCM = IN - N
+xdda IN N OUT VCM OUT ib_dda VDD VSS dda
+
+* 100 C from OUT, x1b into N
+xmcore OUTMUL NMUL ib_mcore VDD VSS mcore
+
+* inductor: V-I, Ra, Ca, z2 sinking from N
+xcdta2 N X N2 RDT RDV VCM ib_cdta2 VDD VSS cdta2
+xtrim X N2 RDT RDV TRIM0 TRIM1 TRIM2 VDD VSS trim
+
+* Ca, 3 x 7.13 pF
+xca1 X VSS cap_cmim w=68.9u l=68.9u
+xca2 X VSS cap_cmim w=68.9u l=68.9u
+xca3 X VSS cap_cmim w=68.9u l=68.9u
+
+* Cf, 25 x 8 pF, bottom plate on IN
+xcf1 N IN cap_cmim w=73u l=73u
+xcf2 N IN cap_cmim w=73u l=73u
+xcf3 N IN cap_cmim w=73u l=73u
+xcf4 N IN cap_cmim w=73u l=73u
+xcf5 N IN cap_cmim w=73u l=73u
+xcf6 N IN cap_cmim w=73u l=73u
+xcf7 N IN cap_cmim w=73u l=73u
+xcf8 N IN cap_cmim w=73u l=73u
+xcf9 N IN cap_cmim w=73u l=73u
+xcf10 N IN cap_cmim w=73u l=73u
+xcf11 N IN cap_cmim w=73u l=73u
+xcf12 N IN cap_cmim w=73u l=73u
+xcf13 N IN cap_cmim w=73u l=73u
+xcf14 N IN cap_cmim w=73u l=73u
+xcf15 N IN cap_cmim w=73u l=73u
+xcf16 N IN cap_cmim w=73u l=73u
+xcf17 N IN cap_cmim w=73u l=73u
+xcf18 N IN cap_cmim w=73u l=73u
+xcf19 N IN cap_cmim w=73u l=73u
+xcf20 N IN cap_cmim w=73u l=73u
+xcf21 N IN cap_cmim w=73u l=73u
+xcf22 N IN cap_cmim w=73u l=73u
+xcf23 N IN cap_cmim w=73u l=73u
+xcf24 N IN cap_cmim w=73u l=73u
+xcf25 N IN cap_cmim w=73u l=73u
+
+.ends rudbiq_core

@@ -1,0 +1,122 @@
+"""Dynamic range: the 1 %-THD output amplitude at 2 kHz over the integrated output noise."""
+
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, band_rms, emit, read_table, thd_db, tone  # noqa: E402
+
+FREQUENCY = 2e3
+PERIODS = 2
+LIMIT_DB = -40.0
+LOWEST_PEAK = 0.05
+HIGHEST_PEAK = 1.6
+STEPS = 7
+NOISE_BAND = (100.0, 20e3)
+
+
+def fixture(header, netlist, top, vdd, source):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        f"Vdd vdd 0 {vdd}",
+        "Iref vdd iref 10u",
+        f"Vtrim2 trim2 0 {vdd}",
+        "Vtrim1 trim1 0 0",
+        "Vtrim0 trim0 0 0",
+        source,
+        "Rsrc src in 1k",
+        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 rudbiq",
+        "Cload out 0 5p",
+        "Rload out 0 100k",
+        "",
+    ]
+
+
+def simulate(folder, name, lines):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited {run.returncode} on {name}, see {name}.log")
+
+
+def noise_rms(folder, base, vdd):
+    lines = ["RUDBIQ output noise"] + fixture(*base, f"Vsrc src 0 dc {vdd / 3} ac 1") + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "noise v(out) vsrc dec 20 10 100k",
+        "setplot noise1",
+        "wrdata dr_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    simulate(folder, "dr_noise", lines)
+    table = read_table(os.path.join(folder, "dr_noise.txt"))
+    return band_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
+
+
+def distortion(folder, base, vdd, peak, step):
+    source = f"Vsrc src 0 dc {vdd / 3} sin({vdd / 3} {peak:.6g} {FREQUENCY:g})"
+    lines = [f"RUDBIQ distortion at {peak:.4g} V peak"] + fixture(*base, source) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out)",
+        "tran 0.25u 1.5m 0 0.25u",
+        f"wrdata dr_step{step}.txt v(out)",
+        ".endc",
+        ".end",
+    ]
+    simulate(folder, f"dr_step{step}", lines)
+    record = read_table(os.path.join(folder, f"dr_step{step}.txt"))
+    amplitude = tone(record["time"], record["v(out)"], FREQUENCY, PERIODS)
+    return thd_db(record["time"], record["v(out)"], FREQUENCY, PERIODS), amplitude
+
+
+def search(measure):
+    """Bisect log amplitude for the THD limit, a fixed number of steps; returns the output peak."""
+    low, high = math.log(LOWEST_PEAK), math.log(HIGHEST_PEAK)
+    below = above = None
+    for step in range(STEPS):
+        middle = (low + high) / 2
+        thd, amplitude = measure(math.exp(middle), step)
+        if thd <= LIMIT_DB:
+            low, below = middle, (thd, amplitude)
+        else:
+            high, above = middle, (thd, amplitude)
+    if below is None:
+        raise MeasureError(f"THD exceeds {LIMIT_DB} dB at every step down to {math.exp(low):.3g} V peak")
+    if above is None:
+        return below[1]
+    share = (LIMIT_DB - below[0]) / (above[0] - below[0])
+    return math.exp(math.log(below[1]) + share * (math.log(above[1]) - math.log(below[1])))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    base = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath("netlist/rudbiq.spice"), vdd)
+
+    noise = noise_rms(folder, base, vdd)
+    peak = search(lambda drive, step: distortion(folder, base, vdd, drive, step))
+    emit("noise_uvrms", noise * 1e6)
+    emit("full_scale_vpp", 2 * peak)
+    emit("dr_db", 20 * math.log10(peak / math.sqrt(2) / noise))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError) as error:
+        print(f"dr: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,115 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import dr
+import trim
+from measure import MeasureError
+
+SCRIPTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts")
+
+
+def write_record(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(f" {moment:.12e} " + " ".join(f"{columns[name][index]:.12e}" for name in columns) + "\n")
+
+
+def run_post(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, script)], env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+# trim deck
+
+def test_trim_deck_sets_code_bits():
+    text = trim.deck("header.spice", "cells.spice", "top.spice", 3.3)
+    blocks = text.split("ac dec")[:-1]
+    assert len(blocks) == 8
+    code5 = blocks[5].splitlines()[-3:]
+    assert code5 == ["alter vtrim0 dc = 3.3", "alter vtrim1 dc = 0", "alter vtrim2 dc = 3.3"]
+    code6 = blocks[6].splitlines()[-3:]
+    assert code6 == ["alter vtrim0 dc = 0", "alter vtrim1 dc = 3.3", "alter vtrim2 dc = 3.3"]
+
+
+# dynamic-range search
+
+def cubic_stage(drive, step):
+    # THD of a soft cubic stage: third harmonic over fundamental = k a^2 / 4
+    k = 0.16
+    thd = 20 * math.log10(k * drive**2 / 4)
+    return thd, drive
+
+
+def test_search_finds_one_percent_point():
+    expected = math.sqrt(0.04 / 0.16)
+    assert dr.search(cubic_stage) == pytest.approx(expected, rel=0.03)
+
+
+def test_search_never_distorting_returns_top_step():
+    found = dr.search(lambda drive, step: (-90.0, drive))
+    assert found < dr.HIGHEST_PEAK
+    assert found > 0.95 * dr.HIGHEST_PEAK
+
+
+def test_search_always_distorting_fails():
+    with pytest.raises(MeasureError):
+        dr.search(lambda drive, step: (-10.0, drive))
+
+
+# post scripts
+
+def test_thd_post_on_known_record(tmp_path):
+    time = np.linspace(0, 1.5e-3, 6001)
+    out = 1.1 + 0.4 * np.sin(2 * np.pi * 2e3 * time) + 0.004 * np.sin(2 * np.pi * 6e3 * time)
+    write_record(tmp_path / "thd_out.txt", time, {"v(in)": out, "v(out)": out})
+    run = run_post("thd_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert values["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    assert values["out_vpp"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_thd_post_without_record_fails(tmp_path):
+    run = run_post("thd_post.py", tmp_path)
+    assert run.returncode != 0
+    assert "thd_db" not in run.stdout
+
+
+def test_function_post_on_known_records(tmp_path):
+    time = np.linspace(0, 3e-3, 24001)
+    vin = 1.1 + 0.1 * np.sin(2 * np.pi * 1e3 * time) + 0.1 * np.sin(2 * np.pi * 40e3 * time)
+    vout = 1.1 + 0.1 * 0.9 * np.sin(2 * np.pi * 1e3 * time - 0.2) + 0.1 * 0.05 * np.sin(2 * np.pi * 40e3 * time)
+    write_record(tmp_path / "function_tones.txt", time, {"v(in)": vin, "v(out)": vout})
+    band_time = np.linspace(0, 2e-3, 16001)
+    vin = 1.1 + 0.5 * np.sin(2 * np.pi * 13e3 * band_time)
+    vout = 1.1 + 0.25 * np.sin(2 * np.pi * 13e3 * band_time) + 0.0025 * np.sin(2 * np.pi * 39e3 * band_time)
+    write_record(tmp_path / "function_band.txt", band_time, {"v(in)": vin, "v(out)": vout})
+    square = np.where((time % 1e-3) < 0.5e-3, 0.4, -0.4)
+    settle = np.clip(time - 2e-3, 0, None)
+    vout = np.where(time < 2e-3, 1.1 + square, 1.1 - 0.4 + 0.8 * (1 - np.exp(-settle / 10e-6)) + 0.04 * np.exp(-((settle - 100e-6) / 10e-6) ** 2))
+    write_record(tmp_path / "function_step.txt", time, {"v(in)": 1.1 + square, "v(out)": vout})
+    run = run_post("function_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert values["gain_1k_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert values["gain_40k_db"] == pytest.approx(20 * math.log10(0.05), abs=0.05)
+    assert values["gain_13k_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert values["thd_13k_db"] == pytest.approx(-40.0, abs=0.1)
+    assert values["overshoot_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_function_post_with_garbled_record_fails(tmp_path):
+    (tmp_path / "function_tones.txt").write_text(" time v(in) v(out)\n 0 1 nope\n 1 2 3\n")
+    run = run_post("function_post.py", tmp_path)
+    assert run.returncode != 0
