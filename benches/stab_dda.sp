@@ -34,17 +34,16 @@ meas ac ugf_hz when mag=0 fall=1
 meas ac ph_ugf find ph at=ugf_hz
 let pm_deg = 180 + ph_ugf
 
-* gain margin stays at 60 dB when the phase never reaches -180 deg
-let gm_db = 60
+* the gain margin is printed only where the phase reaches -180 deg
 let phmin = vecmin(ph)
 if phmin < -180
   meas ac f180 when ph=-180 fall=1
   meas ac mag180 find mag at=f180
   let gm_db = -mag180
+  echo "gm_db = $&gm_db"
 end
 
 echo "pm_deg = $&pm_deg"
 echo "ugf_hz = $&ugf_hz"
-echo "gm_db = $&gm_db"
 .endc
 .end

@@ -16,6 +16,10 @@ Ip 0 xm.xa.sp dc 0 ac 0
 Vq xm.xa.sn xm.n1 dc 0 ac 0
 Iq 0 xm.xa.sn dc 0 ac 0
 
+* Without a starting guess at z the operating point of both fixtures together fails at
+* slow, though each alone converges; z settles near 1.5 V.
+.nodeset v(xm.xa.z)=1.5 v(xm.p1)={vdd/3} v(xm.d)={vdd/3}
+
 
 * inductor CDTA fixture, code 4
 .param an=0 acm=0

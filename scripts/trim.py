@@ -68,7 +68,7 @@ def main():
         frequency, gain = response(os.path.join(folder, f"trim_code{code}.txt"))
         f0[code], q[code] = f0_and_q(frequency, gain)
         emit(f"f0_code{code}_hz", f0[code])
-        emit(f"q_code{code}", q[code])
+        emit("q_each_code", q[code])
 
     best = best_code(f0, TARGET_HZ)
     emit("code", best)
