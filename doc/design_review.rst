@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and reported
-only faults they could show. A second reading of the plan added two cases (R1 and R2).
-Each row gives the failing case, how serious it was, what changed, and the test or run
+only faults they could show. A second reading of the plan added two cases (R1 and R2),
+and the first simulations of the whole filter showed where the plan itself was wrong (S1 to
+S3, each with a note in ``doc/notes/``). Each row gives the failing case, how serious it was, what changed, and the test or run
 that now covers it. No limit was eased.
 
 .. list-table::
@@ -100,3 +101,24 @@ that now covers it. No limit was eased.
        testbench returns it there.
      - Every whole-filter testbench (``function``, ``trim``, ``cmul``, ``thd``,
        ``dr``, ``stopband``, ``startup``, ``stab_loop``).
+   * - S1
+     - Broken at the DDA's N gate, the filter loop still holds the path through Cf and the
+       source impedance at IN, whose gain exceeds one above 1 MHz, so the return ratio
+       has a right-half-plane pole and its phase margin reads 14 deg on a loop that does
+       not ring.
+     - moderate
+     - The loop is broken where OUT drives the multiplier, with double injection.
+     - ``stab_loop`` and ``stab_loop_gm`` at every corner, and the square-wave overshoot row.
+   * - S2
+     - gm2 came out at 56 uS and the multiplier's loss took more Q than planned, so f0 was
+       6 % high at code 4 and the fast corner could not be trimmed under 10.4 kHz. Q was
+       0.687.
+     - serious
+     - Ca = 21.4 pF and the strings' nominal resistance 584 kOhm at F = 1.
+     - ``trim`` rows ``f0``, ``q`` and ``q_each_code`` at every corner.
+   * - S3
+     - f_U reached 413 kHz at fast, so the filter loop crossed at 2.4 MHz with 8.7 dB of gain
+       margin.
+     - serious
+     - Larger C_z, f_U about 300 kHz.
+     - ``stab_mult``, ``stab_loop_gm`` and ``cmul_phase`` at every corner.
