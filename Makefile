@@ -9,7 +9,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test signoff crossings clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -46,6 +46,17 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# shortest testbenches at the crossings of the ranges, once outside CI
+CROSSINGS := slow_hot fast_hot_low fast_mos_slow_passives slow_mos_fast_passives fast_mos_cold
+CROSSING_BENCHES := stab_dda stab_mult stab_input cdta2_yn stab_loop cmul trim startup
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/rudbiq_crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner | grep -v '^row\|^Not a sign-off'; \
+	done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build spec

@@ -98,7 +98,9 @@ that now covers it. No limit was eased.
        cannot correct Q.
      - serious
      - The OUT load is specified as 100 kOhm to VSS, and every whole-filter
-       testbench returns it there.
+       testbench returns it there. A trim run at typical with the load returned to the
+       VCM pin gave f0 = 10.58 kHz at code 4 (10.14 kHz with the load to VSS) and
+       Q = 0.58, under the 0.639 limit, so the case holds, though Q fell rather than rose.
      - Every whole-filter testbench (``function``, ``trim``, ``cmul``, ``thd``,
        ``dr``, ``stopband``, ``startup``, ``stab_loop``).
    * - S1

@@ -2,10 +2,10 @@
 
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench import fixture, run_script, simulate  # noqa: E402
 from measure import MeasureError, band_rms, emit, read_table, thd_db, tone  # noqa: E402
 
 FREQUENCY = 2e3
@@ -15,37 +15,6 @@ LOWEST_PEAK = 0.05
 HIGHEST_PEAK = 1.6
 STEPS = 7
 NOISE_BAND = (100.0, 20e3)
-
-
-def fixture(header, netlist, top, vdd, source):
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        "",
-        f"Vdd vdd 0 {vdd}",
-        "Iref vdd iref 10u",
-        f"Vtrim2 trim2 0 {vdd}",
-        "Vtrim1 trim1 0 0",
-        "Vtrim0 trim0 0 0",
-        source,
-        "Rsrc src in 1k",
-        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 rudbiq",
-        "Cload out 0 5p",
-        "Rload out 0 100k",
-        "",
-    ]
-
-
-def simulate(folder, name, lines):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited {run.returncode} on {name}, see {name}.log")
 
 
 def noise_rms(folder, base, vdd):
@@ -115,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"dr: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("dr", main)

@@ -1,14 +1,15 @@
 """Figures of the function bench from its three transient records."""
 
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, emit, overshoot_pct, read_table, thd_db, tone  # noqa: E402
+from bench import run_script  # noqa: E402
+from measure import emit, overshoot_pct, read_table, thd_db, tone  # noqa: E402
 
 
 def gain_db(table, frequency, periods):
-    import math
     ratio = tone(table["time"], table["v(out)"], frequency, periods) / tone(table["time"], table["v(in)"], frequency, periods)
     return 20 * math.log10(ratio)
 
@@ -28,8 +29,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"function_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("function_post", main, os.environ.get("SIGNOFF_DIR", "."))

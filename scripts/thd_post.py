@@ -4,7 +4,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, emit, read_table, thd_db, tone  # noqa: E402
+from bench import run_script  # noqa: E402
+from measure import emit, read_table, thd_db, tone  # noqa: E402
 
 FREQUENCY = 2e3
 PERIODS = 2
@@ -19,8 +20,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"thd_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("thd_post", main, os.environ.get("SIGNOFF_DIR", "."))

@@ -1,11 +1,11 @@
 """Trim search: AC of the whole filter at every code, f0 and Q at the best one."""
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, best_code, emit, f0_and_q, read_table  # noqa: E402
+from bench import fixture, run_script, simulate  # noqa: E402
+from measure import best_code, emit, f0_and_q, read_table  # noqa: E402
 
 TARGET_HZ = 10e3
 NOMINAL_CODE = 4
@@ -13,23 +13,7 @@ CODES = range(8)
 
 
 def deck(header, netlist, top, vdd):
-    lines = [
-        "RUDBIQ trim search, AC at every code",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        "",
-        f"Vdd vdd 0 {vdd}",
-        "Iref vdd iref 10u",
-        "Vtrim2 trim2 0 0",
-        "Vtrim1 trim1 0 0",
-        "Vtrim0 trim0 0 0",
-        f"Vsrc src 0 dc {vdd / 3} ac 1",
-        "Rsrc src in 1k",
-        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 rudbiq",
-        "Cload out 0 5p",
-        "Rload out 0 100k",
-        "",
+    lines = fixture(header, netlist, top, vdd, f"Vsrc src 0 dc {vdd / 3} ac 1", code=0) + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -40,8 +24,8 @@ def deck(header, netlist, top, vdd):
             lines.append(f"alter vtrim{bit} dc = {level}")
         lines.append("ac dec 100 10 100k")
         lines.append(f"wrdata trim_code{code}.txt v(in) v(out)")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += [".endc", ".end"]
+    return lines
 
 
 def response(path):
@@ -53,14 +37,8 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     top = os.path.abspath("netlist/rudbiq.spice")
-    path = os.path.join(folder, "trim.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top, vdd))
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "trim.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited {run.returncode}, see trim.log")
+    simulate(folder, "trim", ["RUDBIQ trim search, AC at every code"]
+             + deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top, vdd))
 
     f0 = {}
     q = {}
@@ -79,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("trim", main)

@@ -33,7 +33,7 @@ def figures(output):
 # trim deck
 
 def test_trim_deck_sets_code_bits():
-    text = trim.deck("header.spice", "cells.spice", "top.spice", 3.3)
+    text = "\n".join(trim.deck("header.spice", "cells.spice", "top.spice", 3.3))
     blocks = text.split("ac dec")[:-1]
     assert len(blocks) == 8
     code5 = blocks[5].splitlines()[-3:]
@@ -113,3 +113,14 @@ def test_function_post_with_garbled_record_fails(tmp_path):
     (tmp_path / "function_tones.txt").write_text(" time v(in) v(out)\n 0 1 nope\n 1 2 3\n")
     run = run_post("function_post.py", tmp_path)
     assert run.returncode != 0
+
+
+def test_fixture_code_levels():
+    import bench
+    lines = bench.fixture("h", "n", "t", 3.0, "Vsrc src 0 1", code=4)
+    assert "Vtrim2 trim2 0 3.0" in lines
+    assert "Vtrim1 trim1 0 0" in lines
+    assert "Vtrim0 trim0 0 0" in lines
+    lines = bench.fixture("h", "n", "t", 3.0, "Vsrc src 0 1", code=1)
+    assert "Vtrim0 trim0 0 3.0" in lines and "Vtrim2 trim2 0 0" in lines
+    assert "Rload out 0 100k" in lines

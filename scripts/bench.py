@@ -1,0 +1,51 @@
+"""Running ngspice from the command testbenches, and their exit status."""
+
+import os
+import subprocess
+import sys
+
+from measure import MeasureError
+
+
+def fixture(header, netlist, top, vdd, source, code=4):
+    """The whole filter behind a 1 kOhm source, loaded by 5 pF and 100 kOhm to VSS."""
+    levels = [vdd if code >> bit & 1 else 0 for bit in range(3)]
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        f"Vdd vdd 0 {vdd}",
+        "Iref vdd iref 10u",
+        f"Vtrim2 trim2 0 {levels[2]}",
+        f"Vtrim1 trim1 0 {levels[1]}",
+        f"Vtrim0 trim0 0 {levels[0]}",
+        source,
+        "Rsrc src in 1k",
+        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 rudbiq",
+        "Cload out 0 5p",
+        "Rload out 0 100k",
+        "",
+    ]
+
+
+def simulate(folder, name, lines):
+    """Write NAME.sp into the run folder, run ngspice on it and keep its log as NAME.log."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited {run.returncode} on {name}, see {name}.log")
+
+
+def run_script(label, main, *arguments):
+    """Exit 1 with a message when a figure cannot be measured."""
+    try:
+        status = main(*arguments)
+    except (MeasureError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)
