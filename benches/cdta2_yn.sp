@@ -9,13 +9,11 @@ Vn n 0 dc {vdd/3} ac 1
 
 Xcdta n x n2 rdt rdv vcm ib vdd 0 cdta2
 Xtrim x n2 rdt rdv 0 0 vdd vdd 0 trim
-XCa x 0 cap_cmim w=115.4u l=115.4u m=1
+XCa1 x 0 cap_cmim w=68.9u l=68.9u
+XCa2 x 0 cap_cmim w=68.9u l=68.9u
+XCa3 x 0 cap_cmim w=68.9u l=68.9u
 
 .control
-op
-let idd_ua = -i(vdd)*1e6
-echo "idd_ua = $&idd_ua"
-
 ac dec 10 10 1e5
 let yn = -i(vn)/v(n)
 let yn_re = real(yn)
