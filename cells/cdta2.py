@@ -11,9 +11,11 @@ P = {
     # V-I follower
     "nvtail": 4, "wvin": "8u", "lvin": "2u", "nvout": 4, "rzv": 20000, "ccv": 26,
     # p2 regulation
-    "nptail": 2, "wpin": "4u", "rzp": 50000, "ccp": 18, "npbias": 4, "ksink": 3, "lsink": "12u",
+    "nptail": 2, "wpin": "4u", "rzp": 250000, "ccp": 18, "npbias": 4, "ksink": 6, "lsink": "24u",
     # n2 regulation and z2
-    "nntail": 2, "rzn": 50000, "ccn": 26, "nnbias": 3, "wz": "4u", "alpha": 31,
+    "nntail": 2, "rzn": 400000, "ccn": 26, "nnbias": 3, "wz": "2u", "alpha": 31,
+    # lengths against flicker at X and n2
+    "lsrc": "24u", "lsinkp": "24u", "lmx": "12u", "nmx": 1, "lz": "12u",
     # trim string and switches
     "ron": 533, "rnom": 584000, "nbase": 4, "wsw": "4u", "lsw": "0.45u", "rsh_k": 0.98816,
 }
@@ -45,6 +47,9 @@ def build_cdta2(sheet, p):
     sheet.nmos("MB3", "VBC", "IB", "VSS", microns(wn), lmir, "1 uA unit for the cascode bias")
     sheet.pmos("MB4", "VBC", "VBC", "VDD", p["wbc"], p["lbc"],
                "weak diode, cascode gate about 0.3 V below VBP")
+    sheet.nmos("MB5", "VBL", "IB", "VSS", microns(2 * wn), lmir, "2 uA into the VBL reference", ng=2)
+    sheet.pmos("MB6", "VBL", "VBL", "VDD", microns(4 * wp), p["lsrc"],
+               "VBL diode, same L as the sources it feeds", ng=4)
 
     # V-I follower, first stage
     sheet.pmos("MV0", "TV", "VBP", "VDD", microns(p["nvtail"] * wp), lmir, "2 uA tail, unit PMOS",
@@ -75,31 +80,32 @@ def build_cdta2(sheet, p):
     sheet.nmos("MP3", "DP", "DP", "VSS", microns(wn), lmir, "long L, mirror match")
     sheet.nmos("MP4", "G1", "DP", "VSS", microns(wn), lmir, "long L, mirror match")
     sheet.rppd("RP0", "RDV", "CP", "0.5u", nulling_length(p["rzp"]),
-               "nulling resistor, above 1/gm of the output device")
+               "nulling resistor, LHP zero for the long sinks")
     sheet.cmim("CP0", "CP", "G1", microns(p["ccp"]), microns(p["ccp"]), "Miller capacitor, PM over 55 deg")
     sheet.cpara("CW1", "G1", "20f", "wire load, 20 fF")
 
     # p2 input and the copy to X
     npbias = p["npbias"]
     half = int(npbias / 2)
-    sheet.pmos("MP5", "RDV", "VBP", "VDD", microns(npbias * wp), lmir, "p2 bias, above the 1.2 uA peak",
-               ng=npbias)
-    sheet.nmos("MP6", "RDV", "G1", "VSS", microns(npbias / 2 * wn), lmir,
-               "p2 sink, carries bias plus signal", ng=half)
-    sheet.nmos("MP7", "D7", "G1", "VSS", microns(npbias / 2 * wn), lmir, "copy of MP6, same size", ng=half)
+    sheet.pmos("MP5", "RDV", "VBL", "VDD", microns(npbias * wp), p["lsrc"],
+               "p2 bias, above the 1.2 uA peak, long for low flicker", ng=npbias)
+    sheet.nmos("MP6", "RDV", "G1", "VSS", microns(npbias / 2 * wn), p["lsinkp"],
+               "p2 sink, long L, its flicker reaches X", ng=half)
+    sheet.nmos("MP7", "D7", "G1", "VSS", microns(npbias / 2 * wn), p["lsinkp"], "copy of MP6, same size",
+               ng=half)
     sheet.nmos("MP11", "DM", "TP", "D7", microns(npbias / 2 * wn), p["lcas"],
                "cascode, holds D7 near VCM like RDV", ng=half)
-    sheet.pmos("MP8", "D8", "DM", "VDD", microns(npbias * wp), lmir,
-               "2 uA diode, second inversion so X sources", ng=npbias)
+    sheet.pmos("MP8", "D8", "DM", "VDD", microns(p["nmx"] * wp), p["lmx"],
+               "2 uA diode, one narrow finger keeps the DM pole", ng=p["nmx"])
     sheet.pmos("MP12", "DM", "VBC", "D8", microns(npbias * wp), p["lcas"], "short cascode of MP8", ng=npbias)
-    sheet.pmos("MP9", "D9", "DM", "VDD", microns(npbias * wp), lmir, "x2 output, same size as MP8",
-               ng=npbias)
+    sheet.pmos("MP9", "D9", "DM", "VDD", microns(p["nmx"] * wp), p["lmx"], "x2 output, same size as MP8",
+               ng=p["nmx"])
     sheet.pmos("MP13", "X", "VBC", "D9", microns(npbias * wp), p["lcas"],
                "cascode, same drain voltage as MP8", ng=npbias)
-    sheet.pmos("MP14", "DR", "VBP", "VDD", microns(npbias * wp), lmir, "replica of MP5, same size",
+    sheet.pmos("MP14", "DR", "VBL", "VDD", microns(npbias * wp), p["lsrc"], "replica of MP5, same size",
                ng=npbias)
     sheet.nmos("MP15", "DR", "DR", "VSS", microns(npbias / 2 * wn * p["ksink"]), p["lsink"],
-               "long L, diode for MP10", ng=half)
+               "long L, diode for MP10, Vdsat kept", ng=half)
     sheet.nmos("MP10", "X", "DR", "VSS", microns(npbias / 2 * wn * p["ksink"]), p["lsink"],
                "cancels the p2 bias at X, long for high ro against Ra", ng=half)
 
@@ -113,18 +119,20 @@ def build_cdta2(sheet, p):
     sheet.nmos("MN3", "DN", "DN", "VSS", microns(wn), lmir, "long L, mirror match")
     sheet.nmos("MN4", "G2", "DN", "VSS", microns(wn), lmir, "long L, mirror match")
     sheet.rppd("RN0", "N2", "CN", "0.5u", nulling_length(p["rzn"]),
-               "nulling resistor, above 1/gm of the output device")
+               "nulling resistor, LHP zero for the long sinks")
     sheet.cmim("CN0", "CN", "G2", microns(p["ccn"]), microns(p["ccn"]), "Miller capacitor, PM over 55 deg")
     sheet.cpara("CW2", "G2", "20f", "wire load, 20 fF")
 
     # n2 input and z2
     alpha = p["alpha"]
-    sheet.pmos("MN5", "N2", "VBP", "VDD", microns(p["nnbias"] * wp), lmir, "n2 bias, 1.5 uA", ng=p["nnbias"])
-    sheet.nmos("MN6", "N2", "G2", "VSS", p["wz"], lmir, "n2 sink, unit of z2")
-    sheet.nmos("MN7", "N", "G2", "VSS", microns(alpha * float(p["wz"][:-1])), lmir,
+    sheet.pmos("MN5", "N2", "VBL", "VDD", microns(p["nnbias"] * wp), p["lsrc"],
+               "n2 bias, 1.5 uA, long, noise gets alpha", ng=p["nnbias"])
+    sheet.nmos("MN6", "N2", "G2", "VSS", p["wz"], p["lz"],
+               "n2 sink, unit of z2, narrow and long against flicker")
+    sheet.nmos("MN7", "N", "G2", "VSS", microns(alpha * float(p["wz"][:-1])), p["lz"],
                f"z2, {alpha} units of MN6", ng=alpha)
-    sheet.pmos("MN8", "N", "VBP", "VDD", microns(alpha * p["nnbias"] * wp), lmir,
-               f"z2 class A, {alpha} times MN5", ng=alpha * p["nnbias"])
+    sheet.pmos("MN8", "N", "VBL", "VDD", microns(alpha * p["nnbias"] * wp), p["lsrc"],
+               f"z2 class A, {alpha} times MN5, VBL noise cancels", ng=alpha * p["nnbias"])
 
 
 # nominal string resistance is rnom / F(code)
