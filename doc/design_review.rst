@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan. They worked concrete cases through it by hand and reported
 only faults they could show. A second reading of the plan added two cases (R1 and R2),
 and the first simulations of the whole filter showed where the plan itself was wrong (S1 to
-S3, each with a note in ``doc/notes/``). Each row gives the failing case, how serious it was, what changed, and the test or run
+S4, each with a note in ``doc/notes/``). Each row gives the failing case, how serious it was, what changed, and the test or run
 that now covers it. No limit was eased.
 
 .. list-table::
@@ -124,3 +124,12 @@ that now covers it. No limit was eased.
      - serious
      - Larger C_z, f_U about 300 kHz.
      - ``stab_mult``, ``stab_loop_gm`` and ``cmul_phase`` at every corner.
+   * - S4
+     - The first cut gave 456 to 474 uVrms of output noise against the planned 100 uVrms, and
+       62.0 dB of dynamic range at slow. The plan counted the p1 bias sources but not the
+       replica that biases the class-A sinks (its noise reaches x1b 15 times), nor the short
+       mirrors of CDTA2 whose noise alpha multiplies.
+     - serious
+     - Long replica, sink, tail and fold devices and larger p1 and z units in CDTA1; long
+       sources, sinks and mirrors with their own bias line in CDTA2.
+     - ``dr`` at every corner, and ``offset``, which the same p1 balance sets.
