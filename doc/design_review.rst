@@ -90,7 +90,8 @@ that now covers it. No limit was eased.
      - serious
      - F = 0.81 x 1.06^code. Code 4 stays nominal (F = 1.023), the -20 % crossing
        reaches 9.74 kHz, the +22 % crossing 9.88 kHz, and half a step is 3 %.
-     - ``trim`` at the corners, and the crossing runs recorded outside CI.
+     - ``trim`` at the corners, and the crossing runs in ``doc/crossings.md``: the worst
+       crossing (fast MOS with slow passives, 85 C) trims to 9.68 kHz.
    * - R2
      - A 100 kOhm load from OUT to the VCM pin puts 11 % to 33 % of the OUT
        signal on VCM, because the pin is an unbuffered divider. Both the DDA and
