@@ -2,7 +2,8 @@
 
 RUDBIQ is a 10 kHz, Q = 0.71 second-order low-pass channel filter for the baseband of a
 narrowband sub-GHz receiver, on IHP SG13G2. It runs from one 3.0 to 3.6 V supply over
--40 to 85 C, and uses only the kit's sg13_hv MOS, cap_cmim capacitors and rppd resistors.
+-40 to 85 C, and uses only the kit's sg13_hv MOS, cap_cmim capacitors and rppd and rhigh
+resistors.
 
 The filter is an active series RLC. The input drives a floating capacitor from IN to node N,
 and N is loaded by a synthetic inductor in series with a resistor. A differential-difference
@@ -39,50 +40,52 @@ without moving Q.
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 The OUT load must return to VSS and never to the VCM pin. VCM is a divider with a 67 kOhm
-source resistance, so a resistive load on it feeds OUT back into both references and moves
-Q by up to 22 %.
+source resistance, so a resistive load on it feeds OUT back into both references. In a trim
+run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 0.639 limit.
 
 ## Results
 
 Every figure below comes from the schematic (the leaf netlists with estimated wire loads,
-no layout yet), from one `signoff run signoff/rudbiq.toml` on a clean clone on 2026-12-25,
-copied from its `spec/table.md`. The worst corner is named in each row; mismatch rows use five
-fixed-seed samples at typical. The run ended SIGNOFF OPEN: the rows that miss, and the parts not
-built yet, are listed with their reasons in `signoff/pending`.
+no layout yet), from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean clone on
+2026-12-25, copied from its `spec/table.md`. The worst corner is named in each row; mismatch
+rows use five fixed-seed samples at typical. The run ended SIGNOFF OPEN: the model's row
+is not measured yet, and it and the other parts not built yet are listed in
+`signoff/pending`. The shortest testbenches were also run at five crossings of the ranges
+(`doc/crossings.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0020143 | dB | tt | 0.0020143 | 0.0020143 | met on the schematic |
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0053957 | dB | slow | -0.00018624 | 0.0053957 | met on the schematic |
-| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -21.038 | dB | fast | -27.373 | -21.038 | met on the schematic |
-| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 9761.4 | Hz | fast | 9761.4 | 10161 | met on the schematic |
-| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.7034 |  | slow | 0.7034 | 0.70487 | met on the schematic |
-| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9645.7 | Hz | tt sample 2 | 9645.7 | 10253 | met on the schematic |
-| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.70293 |  | tt sample 3 | 0.70293 | 0.71164 | met on the schematic |
-| f0 at the nominal trim code, reported | no limit | 10136 | Hz | tt | 8547.7 | 12300 | measured on the schematic (stretch) |
-| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 2.8182 | % | slow | 1.6015 | 2.8182 | met on the schematic |
-| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.319 | deg | slow | 3.868 | 4.319 | met on the schematic |
-| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 2.5975 | % | tt sample 5 | 1.7338 | 2.5975 | met on the schematic |
-| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 4.0968 | deg | tt sample 2 | 4.0008 | 4.0968 | met on the schematic |
-| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -69.944 | dB | slow | -73.551 | -69.944 | met on the schematic |
-| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 61.981 | dB | slow | 61.981 | 64.674 | missed on the schematic |
-| Dynamic range, stretch goal (transistors) | at least 72 | 61.981 | dB | slow | 61.981 | 64.674 | missed on the schematic (stretch) |
-| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.77 | dB | fast | 36.77 | 42.888 | met on the schematic |
-| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 48.757 | dB | fast | 48.757 | 50.907 | met on the schematic |
-| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 729.83 | uA | tt | 729.83 | 729.83 | met on the schematic |
-| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 138.24 | us | slow | 97.282 | 138.24 | met on the schematic |
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0021449 | dB | tt | 0.0021449 | 0.0021449 | met on the schematic |
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0040953 | dB | slow | 0.00041112 | 0.0040953 | met on the schematic |
+| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -21.013 | dB | fast | -27.617 | -21.013 | met on the schematic |
+| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 10154 | Hz | fast | 9913.2 | 10154 | met on the schematic |
+| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.7162 |  | fast | 0.70938 | 0.7162 | met on the schematic |
+| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9907.4 | Hz | tt sample 2 | 9907.4 | 9965.2 | met on the schematic |
+| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.71484 |  | tt sample 5 | 0.7123 | 0.71484 | met on the schematic |
+| f0 at the nominal trim code, reported | no limit | 9931 | Hz | tt | 8305.7 | 12117 | measured on the schematic (stretch) |
+| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 0.82925 | % | slow | 0.50878 | 0.82925 | met on the schematic |
+| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.1974 | deg | slow | 3.6647 | 4.1974 | met on the schematic |
+| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 1.1605 | % | tt sample 5 | 0.30854 | 1.1605 | met on the schematic |
+| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 3.9432 | deg | tt sample 3 | 3.8635 | 3.9432 | met on the schematic |
+| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -74.429 | dB | slow | -80.558 | -74.429 | met on the schematic |
+| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 70.476 | dB | slow | 70.476 | 71.141 | met on the schematic |
+| Dynamic range, stretch goal (transistors) | at least 72 | 70.476 | dB | slow | 70.476 | 71.141 | missed on the schematic (stretch) |
+| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.458 | dB | fast | 36.458 | 42.958 | met on the schematic |
+| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 54.048 | dB | fast | 54.048 | 60.831 | met on the schematic |
+| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 732.73 | uA | tt | 732.73 | 732.73 | met on the schematic |
+| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 138.52 | us | slow | 103.28 | 138.52 | met on the schematic |
 | Phase margin of the difference amplifier's own loop with its real load (transistors) | at least 45 | 56.16 | deg | fast | 56.16 | 71.214 | met on the schematic |
-| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 85.242 | deg | slow | 85.242 | 85.328 | met on the schematic |
-| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 80.671 | deg | fast | 80.671 | 82.93 | met on the schematic |
-| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.922 | dB | fast | 10.922 | 14.905 | met on the schematic |
-| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 58.415 | deg | fast | 58.415 | 125.31 | met on the schematic |
+| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 85.329 | deg | slow | 85.329 | 85.413 | met on the schematic |
+| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 79.936 | deg | fast | 79.936 | 82.818 | met on the schematic |
+| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.702 | dB | fast | 10.702 | 14.617 | met on the schematic |
+| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 60.133 | deg | fast | 60.133 | 123.16 | met on the schematic |
 | Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
 | Two-tone SFDR of the model, stretch goal | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -48.169 | dB | fast | -50.118 | -48.169 | met on the schematic |
-| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.9546 | % | slow | 4.7735 | 4.9546 | met on the schematic |
-| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 50.133 | uS | slow | 50.133 | 59.717 | met on the schematic |
-| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.70166 |  | fast | 0.70166 | 0.70487 | met on the schematic |
-| DC of OUT against IN once settled; three times the 12 mV sigma budget (transistors) | at least -36, at most 36 | -63.389 | mV | slow | -63.389 | 46.087 | missed on the schematic |
+| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -54.471 | dB | slow | -57.976 | -54.471 | met on the schematic |
+| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.8714 | % | slow | 4.7898 | 4.8714 | met on the schematic |
+| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.422 | uS | slow | 49.422 | 59.345 | met on the schematic |
+| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.71676 |  | fast | 0.70938 | 0.71676 | met on the schematic |
+| DC of OUT against IN once settled; three times the 12 mV sigma budget (transistors) | at least -36, at most 36 | -5.02 | mV | tt | -5.02 | 1.24 | met on the schematic |
 
 ## Getting started
 
