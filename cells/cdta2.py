@@ -36,6 +36,23 @@ def nulling_length(r):
     return microns(r * 0.506 / 260)
 
 
+def regulation_amplifier(sheet, p, tag, node, gate, tail, diode, zero, wire, tail_units, nulling, miller):
+    """PMOS-pair amplifier that holds `node` at VCM by driving the sink gate `gate`."""
+    wn, wp, lmir = p["wn_unit"], p["wp_unit"], p["lmir"]
+    sheet.pmos(f"M{tag}0", tail, "VBP", "VDD", microns(tail_units * wp), lmir, "1 uA tail, unit PMOS",
+               ng=tail_units)
+    sheet.pmos(f"M{tag}1", diode, node, tail, p["wpin"], p["lvin"],
+               "wide pair, weak inversion, bulk to source", b=tail)
+    sheet.pmos(f"M{tag}2", gate, "VCM", tail, p["wpin"], p["lvin"],
+               "wide pair, weak inversion, bulk to source", b=tail)
+    sheet.nmos(f"M{tag}3", diode, diode, "VSS", microns(wn), lmir, "long L, mirror match")
+    sheet.nmos(f"M{tag}4", gate, diode, "VSS", microns(wn), lmir, "long L, mirror match")
+    sheet.rppd(f"R{tag}0", node, zero, "0.5u", nulling_length(nulling),
+               "nulling resistor, LHP zero for the long sinks")
+    sheet.cmim(f"C{tag}0", zero, gate, microns(miller), microns(miller), "Miller capacitor, PM over 55 deg")
+    sheet.cpara(wire, gate, "20f", "wire load, 20 fF")
+
+
 def build_cdta2(sheet, p):
     lmir = p["lmir"]
     wn, wp = p["wn_unit"], p["wp_unit"]
@@ -71,18 +88,7 @@ def build_cdta2(sheet, p):
     sheet.cpara("CW0", "O1", "20f", "wire load, 20 fF")
 
     # p2 regulation amplifier
-    sheet.pmos("MP0", "TP", "VBP", "VDD", microns(p["nptail"] * wp), lmir, "1 uA tail, unit PMOS",
-               ng=p["nptail"])
-    sheet.pmos("MP1", "DP", "RDV", "TP", p["wpin"], p["lvin"],
-               "wide pair, weak inversion, bulk to source", b="TP")
-    sheet.pmos("MP2", "G1", "VCM", "TP", p["wpin"], p["lvin"],
-               "wide pair, weak inversion, bulk to source", b="TP")
-    sheet.nmos("MP3", "DP", "DP", "VSS", microns(wn), lmir, "long L, mirror match")
-    sheet.nmos("MP4", "G1", "DP", "VSS", microns(wn), lmir, "long L, mirror match")
-    sheet.rppd("RP0", "RDV", "CP", "0.5u", nulling_length(p["rzp"]),
-               "nulling resistor, LHP zero for the long sinks")
-    sheet.cmim("CP0", "CP", "G1", microns(p["ccp"]), microns(p["ccp"]), "Miller capacitor, PM over 55 deg")
-    sheet.cpara("CW1", "G1", "20f", "wire load, 20 fF")
+    regulation_amplifier(sheet, p, "P", "RDV", "G1", "TP", "DP", "CP", "CW1", p["nptail"], p["rzp"], p["ccp"])
 
     # p2 input and the copy to X
     npbias = p["npbias"]
@@ -110,18 +116,7 @@ def build_cdta2(sheet, p):
                "cancels the p2 bias at X, long for high ro against Ra", ng=half)
 
     # n2 regulation amplifier
-    sheet.pmos("MN0", "TN", "VBP", "VDD", microns(p["nntail"] * wp), lmir, "1 uA tail, unit PMOS",
-               ng=p["nntail"])
-    sheet.pmos("MN1", "DN", "N2", "TN", p["wpin"], p["lvin"],
-               "wide pair, weak inversion, bulk to source", b="TN")
-    sheet.pmos("MN2", "G2", "VCM", "TN", p["wpin"], p["lvin"],
-               "wide pair, weak inversion, bulk to source", b="TN")
-    sheet.nmos("MN3", "DN", "DN", "VSS", microns(wn), lmir, "long L, mirror match")
-    sheet.nmos("MN4", "G2", "DN", "VSS", microns(wn), lmir, "long L, mirror match")
-    sheet.rppd("RN0", "N2", "CN", "0.5u", nulling_length(p["rzn"]),
-               "nulling resistor, LHP zero for the long sinks")
-    sheet.cmim("CN0", "CN", "G2", microns(p["ccn"]), microns(p["ccn"]), "Miller capacitor, PM over 55 deg")
-    sheet.cpara("CW2", "G2", "20f", "wire load, 20 fF")
+    regulation_amplifier(sheet, p, "N", "N2", "G2", "TN", "DN", "CN", "CW2", p["nntail"], p["rzn"], p["ccn"])
 
     # n2 input and z2
     alpha = p["alpha"]
