@@ -2,7 +2,7 @@
 """Writes cells/cdta1.sch and cells/cdta1.sym: p1 and n1 inputs, z node and folded transconductor."""
 from pathlib import Path
 
-from sheet import Sheet, um
+from sheet import Sheet, rhigh_length, rppd_length, um
 
 PORTS = [("P", "in"), ("N", "in"), ("X1A", "out"), ("X1B", "out"),
          ("VREF", "in"), ("IB", "in"), ("VDD", "inout"), ("VSS", "inout")]
@@ -28,17 +28,6 @@ TAIL_FINGERS = 15
 SINK_FINGERS = 15
 
 
-# kit formulas at typical, solved for the length in um
-def rppd_length(r, w):
-    # R = 70e-6/w + 260 l/(w + 6 nm)
-    return round((r - 70e-6 / (w * 1e-6)) * (w * 1e-6 + 6e-9) / 260.0 * 1e6, 2)
-
-
-def rhigh_length(r, w):
-    # R = 1.6e-4/w + 1360 l/(w - 40 nm)
-    return round((r - 1.6e-4 / (w * 1e-6)) * (w * 1e-6 - 0.04e-6) / 1360.0 * 1e6, 2)
-
-
 def metres(microns):
     return f"{microns * 1e-6:g}"
 
@@ -51,10 +40,10 @@ def build(sheet, p):
         sheet.pmos(name, d, g, s, um(w), um(l), reason, ng=ng)
 
     def rppd(name, plus, minus, r, reason, w=0.5):
-        sheet.rppd(name, plus, minus, metres(w), um(rppd_length(r, w)), reason)
+        sheet.rppd(name, plus, minus, metres(w), um(round(rppd_length(r, w), 2)), reason)
 
     def rhigh(name, plus, minus, r, reason, w=0.5):
-        sheet.rhigh(name, plus, minus, metres(w), um(rhigh_length(r, w)), reason)
+        sheet.rhigh(name, plus, minus, metres(w), um(round(rhigh_length(r, w), 2)), reason)
 
     def cmim(name, top, bottom, side, reason):
         sheet.cmim(name, top, bottom, metres(side), metres(side), reason)

@@ -2,7 +2,7 @@
 """Writes cells/cdta2.sch, cells/trim.sch and their symbols, which share one parameter set."""
 from pathlib import Path
 
-from sheet import Sheet, um
+from sheet import Sheet, rppd_length, um
 
 # unit widths and capacitor sides in um, resistors in ohm
 P = {
@@ -137,12 +137,10 @@ def code_factor(code):
 
 def build_trim(sheet, p):
     target = [p["rnom"] / code_factor(code) for code in range(8)]
-    width = 0.5
-    head = 70e-6 / (width * 1e-6)
 
     # rppd length at typical, corrected by the measured sheet ratio rsh_k
     def length(r):
-        return microns((r - head) * (width + 0.006) / (260 * p["rsh_k"]))
+        return microns(rppd_length(r, 0.5, 260 * p["rsh_k"]))
 
     # strings: Ra from X with switches to N2, R_deg from RDT with switches to RDV
     nbase = p["nbase"]

@@ -2,16 +2,15 @@
 """Types out cells/divider.spice: the k = 1/100 current divider of mcore and its VREF replica."""
 from pathlib import Path
 
+from sheet import rppd_length
+
 WIDTH = 0.5e-6
 RU = 10e3
-SHEET = 260.0    # rppd, typical
-END = 70e-6      # rppd head resistance times width
 BIG_UNITS = 99
 
 
 def unit_length():
-    # R = END/w + SHEET*l/(w + 6 nm), solved for l at typical
-    return (RU - END / WIDTH) * (WIDTH + 6e-9) / SHEET
+    return rppd_length(RU, WIDTH * 1e6) * 1e-6
 
 
 def unit(name, a, b, length):

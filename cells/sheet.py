@@ -26,6 +26,16 @@ LEFT = 400
 TOP = 200
 
 
+def rppd_length(resistance, width, sheet_ohms=260.0):
+    """Length in um of an rppd of `width` um at typical: R = 70e-6/w + sheet l/(w + 6 nm)."""
+    return (resistance - 70e-6 / (width * 1e-6)) * (width * 1e-6 + 6e-9) / sheet_ohms * 1e6
+
+
+def rhigh_length(resistance, width):
+    """Length in um of an rhigh of `width` um at typical: R = 1.6e-4/w + 1360 l/(w - 40 nm)."""
+    return (resistance - 1.6e-4 / (width * 1e-6)) * (width * 1e-6 - 0.04e-6) / 1360.0 * 1e6
+
+
 def um(value, digits=6):
     return f"{value:.{digits}g}u"
 
