@@ -27,12 +27,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 cells/divider.spice: cells/divider.py
 	$(PYTHON) cells/divider.py
 
-# scripts write dda, cdta1, cdta2 and trim (bias.sch is drawn by hand)
+# the regular cells are typed out by their scripts; the other leaf sheets are drawn
 .PHONY: schematics
 schematics:
-	$(PYTHON) cells/dda.py
-	$(PYTHON) cells/cdta1.py
-	$(PYTHON) cells/cdta2.py
+	$(PYTHON) cells/trim.py
+	$(PYTHON) cells/divider.py
 
 # mcore is the drawn leaf, so its netlist carries cdta1 and the divider
 build/netlist/mcore.spice: netlist/mcore.spice build/netlist/cdta1.spice cells/divider.spice
@@ -49,7 +48,7 @@ signoff: netlist
 
 # shortest testbenches at the crossings of the ranges, once outside CI
 CROSSINGS := slow_hot fast_hot_low fast_mos_slow_passives slow_mos_fast_passives fast_mos_cold
-CROSSING_BENCHES := stab_dda stab_mult stab_input cdta2_yn stab_loop cmul trim startup
+CROSSING_BENCHES := stab_dda stab_mult stab_input cdta2_yn stab_loop cmul trim startup psrr
 
 crossings: netlist
 	@mkdir -p build/crossings

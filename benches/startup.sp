@@ -1,8 +1,10 @@
 RUDBIQ start-up from a supply ramp
 .include netlist/rudbiq.spice
 
+.param iref=10u
+
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Iref vdd iref pwl(0 0 10u 10u)
+Iref vdd iref pwl(0 0 10u {iref})
 * ammeter for the filter's own supply current
 Vidd vdd vdd_dut 0
 Vtrim2 trim2 0 pwl(0 0 10u {vdd})
@@ -18,6 +20,7 @@ Rload out 0 100k
 save v(out) v(in) i(vidd)
 tran 0.1u 1m 0 1u
 meas tran out_final find v(out) at=1m
+meas tran out_early find v(out) at=0.8m
 let deviation = abs(v(out) - out_final)
 meas tran settle_s when deviation=0.01 fall=last
 meas tran idd avg i(vidd) from=0.9m to=1m
@@ -25,8 +28,10 @@ meas tran in_final find v(in) at=1m
 let settle_us = settle_s * 1e6
 let idd_ua = idd * 1e6
 let offset_mv = (out_final - in_final) * 1e3
+let drift_uv = (out_final - out_early) * 1e6
 echo "settle_us = $&settle_us"
 echo "idd_ua = $&idd_ua"
 echo "offset_mv = $&offset_mv"
+echo "drift_uv = $&drift_uv"
 .endc
 .end

@@ -4,121 +4,204 @@ K {}
 V {}
 S {}
 E {}
-T {IREF mirror and cascode bias} 40 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {IREF diode, long L for match} 130 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 270 0 0 {name=l1 lab=IREF}
-C {lab_pin.sym} 80 300 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 120 330 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 120 300 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MN1, feeds PMOS master} 330 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 270 0 0 {name=l5 lab=PB}
-C {lab_pin.sym} 280 300 0 0 {name=l6 lab=IREF}
-C {lab_pin.sym} 320 330 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 300 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=MN3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MN1, cascode bias branch} 530 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 270 0 0 {name=l9 lab=PC}
-C {lab_pin.sym} 480 300 0 0 {name=l10 lab=IREF}
-C {lab_pin.sym} 520 330 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 520 300 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {master, same W/L as every output} 330 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l14 lab=PB}
-C {lab_pin.sym} 320 30 0 0 {name=l15 lab=PM0}
-C {lab_pin.sym} 320 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 130 0 0 {name=MPC0 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {low-voltage cascode, bulk on source} 330 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 100 0 0 {name=l17 lab=PM0}
-C {lab_pin.sym} 280 130 0 0 {name=l18 lab=PC}
-C {lab_pin.sym} 320 160 0 0 {name=l19 lab=PB}
-C {lab_pin.sym} 320 130 0 0 {name=l20 lab=PM0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 130 0 0 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L ten times below MP1, sets cascode headroom} 530 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 100 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 480 130 0 0 {name=l22 lab=PC}
-C {lab_pin.sym} 520 160 0 0 {name=l23 lab=PC}
-C {lab_pin.sym} 520 130 0 0 {name=l24 lab=VDD}
-T {10 uA outputs} 740 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {DDA bias} 830 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l26 lab=PB}
-C {lab_pin.sym} 820 30 0 0 {name=l27 lab=PM1}
-C {lab_pin.sym} 820 0 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 130 0 0 {name=MPC1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode} 830 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 100 0 0 {name=l29 lab=PM1}
-C {lab_pin.sym} 780 130 0 0 {name=l30 lab=PC}
-C {lab_pin.sym} 820 160 0 0 {name=l31 lab=IB1}
-C {lab_pin.sym} 820 130 0 0 {name=l32 lab=PM1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {multiplier core bias} 1030 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 -30 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l34 lab=PB}
-C {lab_pin.sym} 1020 30 0 0 {name=l35 lab=PM2}
-C {lab_pin.sym} 1020 0 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 130 0 0 {name=MPC2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode} 1030 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 100 0 0 {name=l37 lab=PM2}
-C {lab_pin.sym} 980 130 0 0 {name=l38 lab=PC}
-C {lab_pin.sym} 1020 160 0 0 {name=l39 lab=IB2}
-C {lab_pin.sym} 1020 130 0 0 {name=l40 lab=PM2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {inductor CDTA bias} 1230 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=PB}
-C {lab_pin.sym} 1220 30 0 0 {name=l43 lab=PM3}
-C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 130 0 0 {name=MPC3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode} 1230 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 100 0 0 {name=l45 lab=PM3}
-C {lab_pin.sym} 1180 130 0 0 {name=l46 lab=PC}
-C {lab_pin.sym} 1220 160 0 0 {name=l47 lab=IB3}
-C {lab_pin.sym} 1220 130 0 0 {name=l48 lab=PM3}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {wire load, PB runs to every block} 720 300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 270 0 0 {name=l49 lab=PB}
-C {lab_pin.sym} 700 330 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-T {wire load, PC} 920 300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 270 0 0 {name=l51 lab=PC}
-C {lab_pin.sym} 900 330 0 0 {name=l52 lab=VSS}
-T {VCM divider} 40 470 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 100 560 0 0 {name=R1 w=0.5e-6 l=194.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {100 kOhm unit, 11 uA through the string} 120 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 530 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 100 590 0 0 {name=l54 lab=VCMT}
-C {sg13g2_pr/rppd.sym} 100 680 0 0 {name=R2 w=0.5e-6 l=194.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {same unit} 120 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 650 0 0 {name=l55 lab=VCMT}
-C {lab_pin.sym} 100 710 0 0 {name=l56 lab=VCM}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R3 w=0.5e-6 l=194.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {same unit, VCM = VDD/3} 120 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 770 0 0 {name=l57 lab=VCM}
-C {lab_pin.sym} 100 830 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {5 pF of the 20 pF VCM filter} 420 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 670 0 0 {name=l59 lab=VCM}
-C {lab_pin.sym} 400 730 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {5 pF} 620 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 670 0 0 {name=l61 lab=VCM}
-C {lab_pin.sym} 600 730 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C5 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {5 pF} 820 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 670 0 0 {name=l63 lab=VCM}
-C {lab_pin.sym} 800 730 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C6 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {5 pF} 1020 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 670 0 0 {name=l65 lab=VCM}
-C {lab_pin.sym} 1000 730 0 0 {name=l66 lab=VSS}
-C {ipin.sym} 40 960 0 0 {name=p1 lab=IREF}
-C {opin.sym} 40 1000 0 0 {name=p2 lab=VCM}
-C {opin.sym} 40 1040 0 0 {name=p3 lab=IB1}
-C {opin.sym} 40 1080 0 0 {name=p4 lab=IB2}
-C {opin.sym} 40 1120 0 0 {name=p5 lab=IB3}
-C {iopin.sym} 40 1160 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 40 1200 0 0 {name=p7 lab=VSS}
+T {PMOS master and cascode bias} 420 -80 0 0 0.4 0.4 {}
+T {10 uA outputs} 1040 -80 0 0 0.4 0.4 {}
+T {VCM divider and filter} 1960 -80 0 0 0.4 0.4 {}
+T {IREF mirror} 100 310 0 0 0.4 0.4 {}
+T {IREF diode
+long L for matching} 250 470 0 0 0.2 0.2 {}
+T {copy of MN1
+feeds the master} 580 440 0 0 0.2 0.2 {}
+T {copy of MN1
+for the cascode bias} 900 440 0 0 0.2 0.2 {}
+T {master, same W/L
+as every output} 580 60 0 0 0.2 0.2 {}
+T {low-voltage cascode
+bulk on own source} 580 180 0 0 0.2 0.2 {}
+T {W/L ten times below MP1
+sets the cascode headroom} 900 180 0 0 0.2 0.2 {}
+T {wire load
+PB runs to every block} 150 230 0 0 0.2 0.2 {}
+T {wire load} 870 370 0 0 0.2 0.2 {}
+T {DDA bias} 1200 60 0 0 0.2 0.2 {}
+T {multiplier core bias} 1500 60 0 0 0.2 0.2 {}
+T {inductor CDTA bias} 1800 60 0 0 0.2 0.2 {}
+T {cascode} 1200 180 0 0 0.2 0.2 {}
+T {cascode} 1500 180 0 0 0.2 0.2 {}
+T {cascode} 1800 180 0 0 0.2 0.2 {}
+T {100k unit
+11 uA through the string} 2930 80 0 0 0.2 0.2 {}
+T {same unit} 2930 220 0 0 0.2 0.2 {}
+T {same unit, VCM = VDD/3} 2930 360 0 0 0.2 0.2 {}
+T {5 pF to VDD, a third of the filter
+so VCM stays VDD/3 at every frequency} 2050 30 0 0 0.2 0.2 {}
+T {10 pF to VSS} 2190 410 0 0 0.2 0.2 {}
+N 100 0 480 0 {lab=VDD}
+N 480 0 500 0 {lab=VDD}
+N 500 0 800 0 {lab=VDD}
+N 800 0 1100 0 {lab=VDD}
+N 1100 0 1120 0 {lab=VDD}
+N 1120 0 1400 0 {lab=VDD}
+N 1400 0 1420 0 {lab=VDD}
+N 1420 0 1700 0 {lab=VDD}
+N 1700 0 1720 0 {lab=VDD}
+N 1720 0 2780 0 {lab=VDD}
+N 100 600 180 600 {lab=VSS}
+N 180 600 200 600 {lab=VSS}
+N 200 600 480 600 {lab=VSS}
+N 480 600 500 600 {lab=VSS}
+N 500 600 800 600 {lab=VSS}
+N 800 600 820 600 {lab=VSS}
+N 820 600 1980 600 {lab=VSS}
+N 1980 600 2180 600 {lab=VSS}
+N 2180 600 2380 600 {lab=VSS}
+N 2380 600 2580 600 {lab=VSS}
+N 2580 600 2780 600 {lab=VSS}
+N 100 380 200 380 {lab=IREF}
+N 200 380 260 380 {lab=IREF}
+N 200 380 200 410 {lab=IREF}
+N 260 380 260 440 {lab=IREF}
+N 240 440 260 440 {lab=IREF}
+N 260 440 300 440 {lab=IREF}
+N 300 440 440 440 {lab=IREF}
+N 300 440 300 360 {lab=IREF}
+N 300 360 740 360 {lab=IREF}
+N 740 360 740 440 {lab=IREF}
+N 740 440 760 440 {lab=IREF}
+N 200 470 200 600 {lab=VSS}
+N 200 440 180 440 {lab=VSS}
+N 180 440 180 600 {lab=VSS}
+N 480 470 480 600 {lab=VSS}
+N 480 440 500 440 {lab=VSS}
+N 500 440 500 600 {lab=VSS}
+N 800 470 800 600 {lab=VSS}
+N 800 440 820 440 {lab=VSS}
+N 820 440 820 600 {lab=VSS}
+N 480 0 480 50 {lab=VDD}
+N 480 80 500 80 {lab=VDD}
+N 500 80 500 0 {lab=VDD}
+N 480 110 480 150 {lab=PM0}
+N 480 150 480 170 {lab=PM0}
+N 480 200 500 200 {lab=PM0}
+N 500 200 500 150 {lab=PM0}
+N 500 150 480 150 {lab=PM0}
+N 480 230 480 330 {lab=PB}
+N 480 330 480 410 {lab=PB}
+N 480 330 420 330 {lab=PB}
+N 420 330 420 220 {lab=PB}
+N 420 220 420 130 {lab=PB}
+N 420 220 320 220 {lab=PB}
+N 420 130 380 130 {lab=PB}
+N 420 130 440 130 {lab=PB}
+N 440 130 440 80 {lab=PB}
+N 440 130 1060 130 {lab=PB}
+N 1060 130 1360 130 {lab=PB}
+N 1360 130 1660 130 {lab=PB}
+N 1060 130 1060 80 {lab=PB}
+N 1360 130 1360 80 {lab=PB}
+N 1660 130 1660 80 {lab=PB}
+N 440 290 760 290 {lab=PC}
+N 760 290 800 290 {lab=PC}
+N 800 260 950 260 {lab=PC}
+N 950 260 1060 260 {lab=PC}
+N 1060 260 1360 260 {lab=PC}
+N 1360 260 1660 260 {lab=PC}
+N 950 260 950 290 {lab=PC}
+N 440 290 440 200 {lab=PC}
+N 760 290 760 200 {lab=PC}
+N 1060 260 1060 200 {lab=PC}
+N 1360 260 1360 200 {lab=PC}
+N 1660 260 1660 200 {lab=PC}
+N 800 0 800 150 {lab=VDD}
+N 800 150 800 170 {lab=VDD}
+N 800 200 820 200 {lab=VDD}
+N 820 200 820 150 {lab=VDD}
+N 820 150 800 150 {lab=VDD}
+N 800 230 800 260 {lab=PC}
+N 800 260 800 290 {lab=PC}
+N 800 290 800 320 {lab=PC}
+N 800 320 800 410 {lab=PC}
+N 800 320 860 320 {lab=PC}
+N 1100 0 1100 50 {lab=VDD}
+N 1100 80 1120 80 {lab=VDD}
+N 1120 80 1120 0 {lab=VDD}
+N 1100 110 1100 150 {lab=PM1}
+N 1100 150 1100 170 {lab=PM1}
+N 1100 200 1120 200 {lab=PM1}
+N 1120 200 1120 150 {lab=PM1}
+N 1120 150 1100 150 {lab=PM1}
+N 1100 230 1100 340 {lab=IB1}
+N 1100 340 1160 340 {lab=IB1}
+N 1400 0 1400 50 {lab=VDD}
+N 1400 80 1420 80 {lab=VDD}
+N 1420 80 1420 0 {lab=VDD}
+N 1400 110 1400 150 {lab=PM2}
+N 1400 150 1400 170 {lab=PM2}
+N 1400 200 1420 200 {lab=PM2}
+N 1420 200 1420 150 {lab=PM2}
+N 1420 150 1400 150 {lab=PM2}
+N 1400 230 1400 340 {lab=IB2}
+N 1400 340 1460 340 {lab=IB2}
+N 1700 0 1700 50 {lab=VDD}
+N 1700 80 1720 80 {lab=VDD}
+N 1720 80 1720 0 {lab=VDD}
+N 1700 110 1700 150 {lab=PM3}
+N 1700 150 1700 170 {lab=PM3}
+N 1700 200 1720 200 {lab=PM3}
+N 1720 200 1720 150 {lab=PM3}
+N 1720 150 1700 150 {lab=PM3}
+N 1700 230 1700 340 {lab=IB3}
+N 1700 340 1760 340 {lab=IB3}
+N 2780 0 2780 70 {lab=VDD}
+N 2780 130 2780 210 {lab=VCMT}
+N 2780 270 2780 300 {lab=VCM}
+N 2780 300 2780 320 {lab=VCM}
+N 2780 320 2780 350 {lab=VCM}
+N 2780 410 2780 600 {lab=VSS}
+N 2780 320 2880 320 {lab=VCM}
+N 2580 300 2780 300 {lab=VCM}
+N 2380 300 2580 300 {lab=VCM}
+N 2180 300 2380 300 {lab=VCM}
+N 1980 300 2180 300 {lab=VCM}
+N 1980 180 1980 300 {lab=VCM}
+N 1980 0 1980 120 {lab=VDD}
+N 2180 300 2180 350 {lab=VCM}
+N 2380 300 2380 350 {lab=VCM}
+N 2180 410 2180 600 {lab=VSS}
+N 2380 410 2380 600 {lab=VSS}
+C {ipin.sym} 100 380 0 0 {name=p1 lab=IREF}
+C {opin.sym} 2880 320 0 0 {name=p2 lab=VCM}
+C {opin.sym} 1160 340 0 0 {name=p3 lab=IB1}
+C {opin.sym} 1460 340 0 0 {name=p4 lab=IB2}
+C {opin.sym} 1760 340 0 0 {name=p5 lab=IB3}
+C {iopin.sym} 100 0 0 1 {name=p6 lab=VDD}
+C {iopin.sym} 100 600 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 440 0 1 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 440 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MN3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 80 0 0 {name=MP1 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 200 0 0 {name=MPC0 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 80 0 0 {name=MP2 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 200 0 0 {name=MPC1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 80 0 0 {name=MP3 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 200 0 0 {name=MPC2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 80 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MPC3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 250 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 860 350 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2780 100 0 0 {name=R1 w=0.5e-6 l=194.4u model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2780 240 0 0 {name=R2 w=0.5e-6 l=194.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2780 380 0 0 {name=R3 w=0.5e-6 l=194.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1980 150 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 380 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 380 0 0 {name=C5 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 280 0 0 {name=l1 lab=VSS}
+C {lab_pin.sym} 860 380 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 380 130 0 0 {name=l3 lab=PB}
+C {lab_pin.sym} 950 290 0 0 {name=l4 lab=PC}
+C {lab_wire.sym} 480 160 0 0 {name=l5 lab=PM0}
+C {lab_wire.sym} 1100 160 0 0 {name=l6 lab=PM1}
+C {lab_wire.sym} 1400 160 0 0 {name=l7 lab=PM2}
+C {lab_wire.sym} 1700 160 0 0 {name=l8 lab=PM3}
+C {lab_wire.sym} 2780 170 0 0 {name=l9 lab=VCMT}

@@ -22,8 +22,9 @@ xmcore OUTMUL NMUL ib_mcore VDD VSS mcore
 xcdta2 N X N2 RDT RDV VCM ib_cdta2 VDD VSS cdta2
 xtrim X N2 RDT RDV TRIM0 TRIM1 TRIM2 VDD VSS trim
 
-* Ca, 3 x 7.13 pF
-xca1 X VSS cap_cmim w=68.9u l=68.9u
+* Ca, 3 x 7.13 pF. One plate returns to VDD and two to VSS, so Ca sees VDD/3 at every
+* frequency, like the gyrator's references.
+xca1 X VDD cap_cmim w=68.9u l=68.9u
 xca2 X VSS cap_cmim w=68.9u l=68.9u
 xca3 X VSS cap_cmim w=68.9u l=68.9u
 

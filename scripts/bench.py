@@ -26,6 +26,11 @@ def fixture(header, netlist, top, vdd, source, code=4):
         "Cload out 0 5p",
         "Rload out 0 100k",
         "",
+        # Newton's starting guess only: with some mismatch samples the operating point of the
+        # whole filter fails without it, and z has a latched state (doc/notes/cdta1-z-latch.md)
+        f".nodeset v(xdut.xcore.xmcore.xa.z)={vdd / 2:.4g} v(xdut.xcore.xmcore.p1)={vdd / 3:.4g}"
+        f" v(xdut.xcore.xmcore.d)={vdd / 3:.4g}",
+        "",
     ]
 
 

@@ -124,3 +124,23 @@ def test_fixture_code_levels():
     lines = bench.fixture("h", "n", "t", 3.0, "Vsrc src 0 1", code=1)
     assert "Vtrim0 trim0 0 3.0" in lines and "Vtrim2 trim2 0 0" in lines
     assert "Rload out 0 100k" in lines
+
+
+def test_fixture_starting_guess_follows_supply():
+    import bench
+    guess = [line for line in bench.fixture("h", "n", "t", 3.6, "Vsrc src 0 1") if line.startswith(".nodeset")]
+    assert guess == [".nodeset v(xdut.xcore.xmcore.xa.z)=1.8 v(xdut.xcore.xmcore.p1)=1.2 v(xdut.xcore.xmcore.d)=1.2"]
+
+
+def test_divider_wide_units_equal_the_narrow_unit():
+    import importlib.util
+    path = os.path.join(os.path.dirname(__file__), "..", "cells", "divider.py")
+    spec = importlib.util.spec_from_file_location("divider", path)
+    divider = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(divider)
+    narrow = divider.model_value(divider.BIG_LENGTH, divider.BIG_WIDTH)
+    wide = divider.model_value(divider.THEVENIN_LENGTH, divider.THEVENIN_WIDTH)
+    # a 0.5 um unit of 19.189 um reads 9883 ohm in the kit's model at typical
+    assert abs(narrow - 9883) < 5
+    assert abs(wide / narrow - 1) < 1e-9
+    assert 3.9 * divider.BIG_LENGTH < divider.THEVENIN_LENGTH < 4.1 * divider.BIG_LENGTH
