@@ -134,3 +134,130 @@ that now covers it. No limit was eased.
      - Long replica, sink, tail and fold devices and larger p1 and z units in CDTA1; long
        sources, sinks and mirrors with their own bias line in CDTA2.
      - ``dr`` at every corner, and ``offset``, which the same p1 balance sets.
+
+Bias and references
+-------------------
+
+Tried as a new user would, the first filter broke in three ways that matching and the bias lines
+decided. The rows B1 to B3 are those cases, B4 to B8 the limits of the obvious fixes, and each
+has a note in ``doc/notes/``. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - IREF at 12 uA instead of 10 uA latches the filter at slow (OUT - IN = 522 mV, N at
+       0.48 V): the z source and its cascode line fall into triode and the p1 balance moves by
+       0.3 uA.
+     - serious
+     - z source W/L 4, NMOS units of the p1 family 12 um by 12 um, so both stay saturated.
+     - Project rows ``iref_range_offset`` and ``iref_range_startup`` (startup at 8 and 12 uA,
+       every corner).
+   * - B2
+     - Offset under mismatch: sigma 35 to 38 mV against the 12 mV budget, while the nominal
+       row read 5 mV.
+     - serious
+     - One mirror family for every current at p1 and z, wide rppd degeneration, larger output
+       replica, degenerated p2 copy chain in cdta2, wide divider and DDA load resistors. Sigma
+       is now 12.6 to 15 mV, short of the budget after three recorded attempts.
+     - Project row ``offset`` (30 samples, 3 sigma, every corner), in ``signoff/pending``;
+       ``offset_nominal``.
+   * - B3
+     - Supply rejection 14.7 dB at 10 kHz.
+     - serious
+     - Ca, the VCM filter and C_z split between the rails in the divider's ratio, VDD-side
+       rppd bodies at VDD, replica cascode on a VSS-referenced line.
+     - Project row ``psrr`` (at least 40 dB from 100 Hz to 20 kHz, every corner).
+   * - B4
+     - A slow servo on x1a needs a corner under about 20 Hz for 6 deg at 200 Hz, so it pulls
+       in a power-up offset only after 15 to 30 ms, against the 500 us start-up row.
+     - serious
+     - No servo. The balance is held by matching, so nothing slow is left at power-up.
+     - ``startup`` and ``settled`` at every corner.
+   * - B5
+     - The start-up figure only compared OUT with its value at 1 ms, so a slow tail could pass.
+     - moderate
+     - The testbench prints OUT's drift over the last 0.2 ms. A 5 ms run at slow outside CI
+       read the same OUT to the microvolt.
+     - Project row ``settled``; the long run in ``doc/crossings.md``.
+   * - B6
+     - Ca to VSS while the gyrator follows VCM: about 11 uA/V into N at 10 kHz.
+     - serious
+     - One Ca plate to VDD and two to VSS.
+     - ``psrr``.
+   * - B7
+     - OUT follows the filtered VCM while p1 follows the unfiltered VREF replica: about
+       1.8 uA/V at x1b.
+     - serious
+     - VCM's filter is 5 pF to VDD and 10 pF to VSS, so VCM is VDD/3 at every frequency.
+     - ``psrr``.
+   * - B8
+     - Redrawn sheets with labels on supplies, bias lines and ports alone would rename z, zg,
+       sp and sn, which testbenches and a ``.nodeset`` name.
+     - moderate
+     - Every net keeps its name (internal nets on ``lab_wire`` labels). Each redrawn sheet was
+       netlisted and its sorted device lines compared with the earlier netlist by exact net
+       name.
+     - ``stab_mult``, ``stab_input`` and every row.
+
+The change was reviewed once more by one reviewer with only the specification, the plan and the
+change, by hand calculation. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The offset row is judged on mean and 3 sigma together, and 30 samples carry about 13 %
+       error in sigma, so a sigma near 12 mV does not pass.
+     - serious
+     - The nominal offset was brought to within a few millivolts (third attempt). Sigma still
+       misses, so the row stays pending.
+     - ``offset``, ``offset_nominal``.
+   * - V2
+     - At 12 uA of reference the mismatch terms grow, and no row combines the two.
+     - serious
+     - None yet. The offset row already misses at 10 uA, so a combined row would only repeat
+       that. The nominal offset at 8 and 12 uA is within 5 mV.
+     - ``iref_range_offset``.
+   * - V3
+     - The review's hand budget puts the transistors, the p1 regulation pair and the
+       Thevenin-against-replica difference ahead of the resistors.
+     - moderate
+     - Checked by simulation group by group (``doc/notes/cdta1-offset-matching.md``). The
+       regulation pair gives 3.5 mV and the divider 2.3 mV; the p1 family is 6.9 mV.
+     - The same partitioned runs.
+   * - V4
+     - A capacitive load on the VCM pin changes the split's ratio and the rejection.
+     - moderate
+     - The psrr testbench loads the pin with 1 pF, and the README limits the pin to gate loads
+       of 1 pF. A run with 2 pF gave 40.2 dB at slow.
+     - ``psrr``.
+   * - V5
+     - Wiring capacitance from p1 or z to a rail in the drawn core reaches x1b 100 times.
+     - moderate
+     - Left to the core's layout: keep p1 and z short and over their own shield.
+     - ``psrr`` on the extracted core.
+   * - V6
+     - k now ratios 2 um units against 0.5 um units, so an error in the width offset moves k.
+     - minor
+     - The 12 nm offset was fitted to the model at three widths and three corners
+       (``doc/notes/rppd-width-offset.md``). The layout may still build the wide units from
+       0.5 um units.
+     - ``cmul`` at every corner and on the extracted core.
+   * - V7
+     - Against VSS, OUT now carries a third of the supply ripple at every frequency.
+     - minor
+     - None: OUT is specified against VCM, and the next stage must reference VCM.
+     - Stated in the README.

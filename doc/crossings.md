@@ -15,21 +15,40 @@ defined in `signoff/crossings/rudbiq_crossings.toml`.
 
 ## Results
 
-All figures come from the schematic, from one `make crossings` run on 2026-12-25 with no
-mismatch samples. The trim figures are at the best code, chosen as in the trim testbench.
+All figures come from the schematic, from one `make crossings` run on 2026-12-25 after the bias
+and reference change, with no mismatch samples. The psrr figures of slow_hot and fast_hot_low
+come from a second run of that testbench alone, because the first ran before the 1 pF load on the
+VCM pin was added to it. The trim figures are at the best code, chosen as in the trim testbench.
+The offset columns are OUT - IN at IREF 10, 8 and 12 uA.
 
-| Crossing | f0 at code 4, Hz | best code | f0, Hz | Q | cmul % | cmul deg | stab_loop PM / GM | stab_mult PM | stab_dda PM | stab_input worst PM | Re{Y_N}, uS | settle, us | offset, mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot | 8142 | 7 | 9718 | 0.710 | 1.04 | 4.89 | 82.1 / 13.6 | 85.8 | 66.0 | 68.5 | 48.4 | 142 | 4.0 |
-| fast_hot_low | 12140 | 1 | 10176 | 0.715 | 0.68 | 3.76 | 80.1 / 10.8 | 85.4 | 56.2 | 60.1 | 59.3 | 98 | -3.8 |
-| fast_mos_slow_passives | 8111 | 7 | 9682 | 0.711 | 0.58 | 4.59 | 82.0 / 13.2 | 85.6 | 65.9 | 68.8 | 48.4 | 148 | -10.5 |
-| slow_mos_fast_passives | 12397 | 0 | 9795 | 0.715 | 0.70 | 3.28 | 81.1 / 11.8 | 85.1 | 61.8 | 60.7 | 60.6 | 95 | 0.3 |
-| fast_mos_cold | 12358 | 0 | 9763 | 0.717 | 0.42 | 3.09 | 81.1 / 11.4 | 85.0 | 61.6 | 60.4 | 60.6 | 101 | 7.7 |
+| Crossing | f0 at code 4, Hz | best code | f0, Hz | Q | cmul % | cmul deg | stab_loop PM / GM | stab_mult PM | stab_dda PM | stab_input worst PM | Re{Y_N}, uS | settle, us | offset, mV | at 8 / 12 uA, mV | psrr, dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 8137 | 7 | 9718 | 0.712 | 1.16 | 4.88 | 82.1 / 13.4 | 85.8 | 66.0 | 63.2 | 48.1 | 75 | -6.6 | -5.4 / -10.2 | 41.0 |
+| fast_hot_low | 12140 | 1 | 10170 | 0.717 | 0.65 | 3.77 | 79.9 / 10.7 | 85.5 | 56.2 | 56.6 | 59.2 | 55 | -4.3 | -3.7 / -5.3 | 41.5 |
+| fast_mos_slow_passives | 8120 | 7 | 9699 | 0.714 | 0.74 | 4.59 | 81.9 / 13.1 | 85.7 | 65.9 | 62.3 | 48.3 | 73 | -1.6 | 0.6 / -4.3 | 42.1 |
+| slow_mos_fast_passives | 12386 | 0 | 9776 | 0.716 | 0.50 | 3.30 | 81.0 / 11.6 | 85.2 | 61.8 | 54.0 | 60.5 | 56 | -5.4 | -7.7 / -4.7 | 41.8 |
+| fast_mos_cold | 12353 | 0 | 9750 | 0.718 | 0.22 | 3.10 | 80.9 / 11.2 | 85.0 | 61.7 | 52.6 | 60.5 | 54 | 0.6 | 0.0 / -0.2 | 43.4 |
 
-Every block works at every crossing and every row holds. The untrimmed f0 spans 8.11 to
-12.40 kHz against 9.93 kHz at typical, -18 % to +25 %, which is wider than the signed-off
-corners show (8.31 to 12.12 kHz). f0 follows 1/(R C), and the crossings that pair slow or hot
-passives with any MOS set the low end. The trim table still covers the spread, but with little
-room at the low end: fast_mos_slow_passives reaches 9.68 kHz at the top code, 0.9 % above the
-9.6 kHz limit, and slow_hot 9.72 kHz. The gain margin of the filter loop is smallest at
-fast_hot_low (10.8 dB), as at the fast corner.
+Every block works at every crossing and every row holds. The untrimmed f0 spans 8.12 to
+12.39 kHz, and the top code still reaches 9.70 kHz at fast_mos_slow_passives, 1 % above the
+9.6 kHz limit. The gain margin of the filter loop is smallest at fast_hot_low (10.7 dB), as at
+the fast corner, and the supply rejection at slow_hot (41.0 dB).
+
+## Mismatch runs outside CI
+
+The signed-off rows of f0, Q and the multiplier use five samples at typical. The same testbenches
+were run once with 30 fixed-seed samples at slow and at fast (`signoff sim ... --samples 30`,
+schematic, 2026-12-25):
+
+| Corner | f0 at the best code, Hz | Q at the best code | Q over every code | cmul % | cmul deg |
+|---|---|---|---|---|---|
+| slow | 9864 to 9958 (code 7) | 0.708 to 0.714 | 0.708 to 0.719 | 0.22 to 1.11 | 4.11 to 4.28 |
+| fast | 10115 to 10201 (code 1) | 0.716 to 0.722 | 0.716 to 0.724 | 0.17 to 0.68 | 3.57 to 3.76 |
+
+Every sample holds every limit.
+
+## Settling
+
+The start-up testbench reads OUT at 1 ms and its drift over the last 0.2 ms. A 5 ms run of the
+same testbench at slow (schematic) gave OUT - IN = -5.198 mV at 5 ms, the same to the microvolt
+as at 1 ms, so the offset rows read a settled state.
