@@ -34,10 +34,14 @@ without moving Q.
 |---|---|---|
 | IN | input | Signal, DC at VCM. Gate input plus Cf |
 | OUT | output | Low-pass output. Load up to 5 pF and 100 kOhm to VSS |
-| VCM | output | VDD/3 from an unbuffered divider, for gate loads only |
+| VCM | output | VDD/3 from an unbuffered divider, for gate loads of up to 1 pF |
 | IREF | input | 10 uA reference current into the pin |
 | TRIM2..TRIM0 | input | Static CMOS levels, code 4 nominal, f0 factor 0.81 x 1.06^code |
 | VDD, VSS | supply | 3.0 to 3.6 V |
+
+Every reference in the filter follows VDD/3 with the same dynamics, so supply ripple is
+rejected in OUT - VCM, not in OUT against VSS, where OUT carries a third of the ripple. The
+next stage must therefore reference the VCM pin.
 
 The OUT load must return to VSS and never to the VCM pin. VCM is a divider with a 67 kOhm
 source resistance, so a resistive load on it feeds OUT back into both references. In a trim
@@ -99,7 +103,7 @@ the function testbench at the typical corner, so you can see the filter work:
     make test
 
 `make sim BENCH=trim CORNER=slow` runs one testbench at one corner, and `make signoff` runs the
-whole sign-off. `make schematics` types out the generated leaf schematics again.
+whole sign-off. `make schematics` types out the two regular cells, `trim` and the divider, again.
 
 ## Sign-off
 
@@ -112,7 +116,7 @@ that everything that failed is listed, with its reason, in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics and symbols. `bias` is hand-drawn; `dda`, `cdta1`, `cdta2` and `trim` are typed out by the Python script of the same name (`cdta2.py` writes both `cdta2` and `trim`) through `sheet.py`, and `divider.spice` by `divider.py` |
+| `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py` |
 | `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C) and `rudbiq.spice` (the top, with Ca and Cf) |
 | `benches/` | ngspice testbenches, one per figure group |
 | `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range |
