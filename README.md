@@ -51,45 +51,52 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 
 Every figure below comes from the schematic (the leaf netlists with estimated wire loads,
 no layout yet), from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean clone on
-2026-12-25, copied from its `spec/table.md`. The worst corner is named in each row; mismatch
-rows use five fixed-seed samples at typical. The run ended SIGNOFF OPEN: the model's row
-is not measured yet, and it and the other parts not built yet are listed in
-`signoff/pending`. The shortest testbenches were also run at five crossings of the ranges
-(`doc/crossings.md`).
+2026-12-25, copied from its `spec/table.md`. The worst corner is named in each row; the f0, Q
+and multiplier mismatch rows use five fixed-seed samples at typical, and the offset row 30
+samples at every corner. The run ended SIGNOFF OPEN: the model's row is not measured yet and
+the offset under mismatch misses its 12 mV sigma budget, and both, with the other parts not
+built yet, are listed in `signoff/pending`. The shortest testbenches were also run at five
+crossings of the ranges, and the multiplier and trim testbenches with 30 samples at slow and
+fast (`doc/crossings.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0021449 | dB | tt | 0.0021449 | 0.0021449 | met on the schematic |
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0040953 | dB | slow | 0.00041112 | 0.0040953 | met on the schematic |
-| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -21.013 | dB | fast | -27.617 | -21.013 | met on the schematic |
-| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 10154 | Hz | fast | 9913.2 | 10154 | met on the schematic |
-| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.7162 |  | fast | 0.70938 | 0.7162 | met on the schematic |
-| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9907.4 | Hz | tt sample 2 | 9907.4 | 9965.2 | met on the schematic |
-| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.71484 |  | tt sample 5 | 0.7123 | 0.71484 | met on the schematic |
-| f0 at the nominal trim code, reported | no limit | 9931 | Hz | tt | 8305.7 | 12117 | measured on the schematic (stretch) |
-| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 0.82925 | % | slow | 0.50878 | 0.82925 | met on the schematic |
-| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.1974 | deg | slow | 3.6647 | 4.1974 | met on the schematic |
-| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 1.1605 | % | tt sample 5 | 0.30854 | 1.1605 | met on the schematic |
-| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 3.9432 | deg | tt sample 3 | 3.8635 | 3.9432 | met on the schematic |
-| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -74.429 | dB | slow | -80.558 | -74.429 | met on the schematic |
-| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 70.476 | dB | slow | 70.476 | 71.141 | met on the schematic |
-| Dynamic range, stretch goal (transistors) | at least 72 | 70.476 | dB | slow | 70.476 | 71.141 | missed on the schematic (stretch) |
-| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.458 | dB | fast | 36.458 | 42.958 | met on the schematic |
-| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 54.048 | dB | fast | 54.048 | 60.831 | met on the schematic |
-| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 732.73 | uA | tt | 732.73 | 732.73 | met on the schematic |
-| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 138.52 | us | slow | 103.28 | 138.52 | met on the schematic |
-| Phase margin of the difference amplifier's own loop with its real load (transistors) | at least 45 | 56.16 | deg | fast | 56.16 | 71.214 | met on the schematic |
-| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 85.329 | deg | slow | 85.329 | 85.413 | met on the schematic |
-| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 79.936 | deg | fast | 79.936 | 82.818 | met on the schematic |
-| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.702 | dB | fast | 10.702 | 14.617 | met on the schematic |
-| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 60.133 | deg | fast | 60.133 | 123.16 | met on the schematic |
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0017526 | dB | tt | 0.0017526 | 0.0017526 | met on the schematic |
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0036106 | dB | slow | 0.00014095 | 0.0036106 | met on the schematic |
+| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -20.826 | dB | fast | -27.536 | -20.826 | met on the schematic |
+| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 10156 | Hz | fast | 9912.5 | 10156 | met on the schematic |
+| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.71883 |  | fast | 0.71064 | 0.71883 | met on the schematic |
+| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9909 | Hz | tt sample 3 | 9909 | 9966.8 | met on the schematic |
+| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.71709 |  | tt sample 4 | 0.71333 | 0.71709 | met on the schematic |
+| f0 at the nominal trim code, reported | no limit | 9933.1 | Hz | tt | 8299 | 12127 | measured on the schematic (stretch) |
+| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 0.85097 | % | slow | 0.47603 | 0.85097 | met on the schematic |
+| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.2 | deg | slow | 3.6709 | 4.2 | met on the schematic |
+| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 0.69047 | % | tt sample 1 | 0.26685 | 0.69047 | met on the schematic |
+| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 3.9556 | deg | tt sample 3 | 3.8705 | 3.9556 | met on the schematic |
+| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -74.788 | dB | slow | -81.236 | -74.788 | met on the schematic |
+| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 72.165 | dB | slow | 72.165 | 72.266 | met on the schematic |
+| Dynamic range, stretch goal (transistors) | at least 72 | 72.165 | dB | slow | 72.165 | 72.266 | met on the schematic (stretch) |
+| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.071 | dB | fast | 36.071 | 42.639 | met on the schematic |
+| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 53.859 | dB | fast | 53.859 | 59.22 | met on the schematic |
+| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 762.66 | uA | tt | 762.66 | 762.66 | met on the schematic |
+| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 75.069 | us | slow | 54.06 | 75.069 | met on the schematic |
+| Phase margin of the difference amplifier's own loop with its real load (transistors) | at least 45 | 56.176 | deg | fast | 56.176 | 71.236 | met on the schematic |
+| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 85.361 | deg | slow | 85.361 | 85.486 | met on the schematic |
+| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 79.803 | deg | fast | 79.803 | 82.825 | met on the schematic |
+| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.547 | dB | fast | 10.547 | 14.445 | met on the schematic |
+| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 122.89 | met on the schematic |
 | Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
 | Two-tone SFDR of the model, stretch goal | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -54.471 | dB | slow | -57.976 | -54.471 | met on the schematic |
-| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.8714 | % | slow | 4.7898 | 4.8714 | met on the schematic |
-| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.422 | uS | slow | 49.422 | 59.345 | met on the schematic |
-| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.71676 |  | fast | 0.70938 | 0.71676 | met on the schematic |
-| DC of OUT against IN once settled; three times the 12 mV sigma budget (transistors) | at least -36, at most 36 | -5.02 | mV | tt | -5.02 | 1.24 | met on the schematic |
+| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.866 | dB | slow | -57.895 | -50.866 | met on the schematic |
+| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7754 | % | tt | 4.6768 | 4.7754 | met on the schematic |
+| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.274 | uS | slow | 49.274 | 59.264 | met on the schematic |
+| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.72049 |  | fast | 0.71064 | 0.72049 | met on the schematic |
+| DC of OUT against IN once settled, 3 sigma of 30 mismatch samples; the 12 mV sigma budget (transistors) | at least -36, at most 36 | -47.521 | mV | slow, 3sigma of 30 samples | -47.521 | 42.357 | missed on the schematic |
+| DC of OUT against IN once settled, without mismatch; one sigma of the budget (transistors) | at least -12, at most 12 | -5.198 | mV | slow | -5.198 | 0.219 | met on the schematic |
+| Drift of OUT over the last 0.2 ms of the start-up run, so that the offset rows read a settled state (transistors) | at least -1000, at most 1000 | 0 | uV | tt | 0 | 0 | met on the schematic |
+| DC of OUT against IN with the reference current 20 % low and high; a wrong p1 balance latches the filter (transistors) | at least -36, at most 36 | -4.6623 | mV | slow iref=8u | -4.6623 | 1.061 | met on the schematic |
+| Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.82 | us | slow iref=8u | 53.218 | 75.82 | met on the schematic |
+| Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 41.157 | dB | slow | 41.157 | 42.925 | met on the schematic |
 
 ## Getting started
 
