@@ -2,6 +2,8 @@
 """Types out cells/divider.spice: the k = 1/100 current divider of mcore and its VREF replica."""
 from pathlib import Path
 
+from rppd import MODEL_OFFSET, length, value
+
 RU = 10e3
 BIG_UNITS = 99
 
@@ -10,32 +12,13 @@ BIG_UNITS = 99
 BIG_WIDTH = 0.5e-6
 THEVENIN_WIDTH = 2e-6
 
-# the kit's rppd at typical: R = 70e-6/w + 260 l/(w + 12 nm), at every corner
-HEAD = 70e-6
-SHEET_OHMS = 260.0
-WIDTH_OFFSET = 12e-9
-
-
-def legacy_length(resistance, width):
-    """The 0.5 um unit's length, from the first sizing formula with a 6 nm offset."""
-    return (resistance - HEAD / width) * (width + 6e-9) / SHEET_OHMS
-
-
-def model_value(length, width):
-    return HEAD / width + SHEET_OHMS * length / (width + WIDTH_OFFSET)
-
-
-def model_length(resistance, width):
-    return (resistance - HEAD / width) * (width + WIDTH_OFFSET) / SHEET_OHMS
-
-
-BIG_LENGTH = legacy_length(RU, BIG_WIDTH)
+BIG_LENGTH = length(RU, BIG_WIDTH)
 # a wide unit has the same value as a 0.5 um unit, so k holds exactly
-THEVENIN_LENGTH = model_length(model_value(BIG_LENGTH, BIG_WIDTH), THEVENIN_WIDTH)
+THEVENIN_LENGTH = length(value(BIG_LENGTH, BIG_WIDTH), THEVENIN_WIDTH, offset=MODEL_OFFSET)
 
 
-def unit(name, a, b, width, length, body="VSS"):
-    return f"X{name} {a} {b} {body} rppd w={width:.3g} l={length * 1e6:.3f}u m=1 b=0"
+def unit(name, a, b, width, size, body="VSS"):
+    return f"X{name} {a} {b} {body} rppd w={width:.3g} l={size * 1e6:.3f}u m=1 b=0"
 
 
 def thevenin(prefix, mid, top_nets, low_net):

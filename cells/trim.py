@@ -2,6 +2,8 @@
 """Types out cells/trim.sch: the Ra and R_deg strings, their tap switches and the 3-to-8 decoder."""
 from pathlib import Path
 
+import rppd
+
 PORTS = [("X", "inout"), ("N2", "inout"), ("RDT", "inout"), ("RDV", "inout"),
          ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("VDD", "inout"), ("VSS", "inout")]
 PORT_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
@@ -12,7 +14,7 @@ RON = 533
 BASE_UNITS = 4
 SWITCH_W, SWITCH_L = "4u", "0.45u"
 
-# the rppd model at typical reads 1.2 % under 260 ohm per square at 0.5 um
+# the strings were measured 1.2 % under the sizing formula at 0.5 um (doc/notes/trim-sheet-resistance.md)
 SHEET_OHMS = 260 * 0.98816
 
 # pin offsets from the symbol origin
@@ -34,10 +36,8 @@ def code_factor(code):
     return 0.81 * 1.06 ** code
 
 
-def length(resistance, width=0.5):
-    """Length in um of an rppd of `width` um: R = 70e-6/w + rsh l/(w + 6 nm)."""
-    microns = (resistance - 70e-6 / (width * 1e-6)) * (width * 1e-6 + 6e-9) / SHEET_OHMS * 1e6
-    return f"{microns:.4g}u"
+def length(resistance):
+    return f"{rppd.length(resistance, 0.5e-6, SHEET_OHMS) * 1e6:.4g}u"
 
 
 def strings_and_decoder():

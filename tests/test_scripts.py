@@ -133,13 +133,11 @@ def test_fixture_starting_guess_follows_supply():
 
 
 def test_divider_wide_units_equal_the_narrow_unit():
-    import importlib.util
-    path = os.path.join(os.path.dirname(__file__), "..", "cells", "divider.py")
-    spec = importlib.util.spec_from_file_location("divider", path)
-    divider = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(divider)
-    narrow = divider.model_value(divider.BIG_LENGTH, divider.BIG_WIDTH)
-    wide = divider.model_value(divider.THEVENIN_LENGTH, divider.THEVENIN_WIDTH)
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "cells"))
+    import divider
+    import rppd
+    narrow = rppd.value(divider.BIG_LENGTH, divider.BIG_WIDTH)
+    wide = rppd.value(divider.THEVENIN_LENGTH, divider.THEVENIN_WIDTH)
     # a 0.5 um unit of 19.189 um reads 9883 ohm in the kit's model at typical
     assert abs(narrow - 9883) < 5
     assert abs(wide / narrow - 1) < 1e-9

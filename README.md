@@ -123,7 +123,7 @@ that everything that failed is listed, with its reason, in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py` |
+| `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py`, both sizing rppd through `rppd.py` |
 | `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C) and `rudbiq.spice` (the top, with Ca and Cf) |
 | `benches/` | ngspice testbenches, one per figure group |
 | `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range |
