@@ -9,9 +9,9 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist sim test signoff crossings clean
+.PHONY: all netlist layout layout-png sim test signoff crossings clean
 
-all: netlist
+all: netlist layout
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS)
@@ -37,20 +37,35 @@ schematics:
 build/netlist/mcore.spice: netlist/mcore.spice build/netlist/cdta1.spice cells/divider.spice
 	cat $^ > $@
 
-sim: netlist
+# the drawn core, in KLayout with the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_SCRIPTS := layout/kit.py layout/cdta1.py layout/divider.py layout/mcore.py
+
+layout: build/layout/mcore.gds
+
+build/layout/mcore.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p build/layout
+	$(KLAYOUT) -rd out=$@ -r layout/mcore.py
+
+# picture of the core for the docs, committed
+layout-png: build/layout/mcore.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd out=doc/mcore_layout.png -r layout/png.py
+
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/mcore.toml
 
 # shortest testbenches at the crossings of the ranges, once outside CI
 CROSSINGS := slow_hot fast_hot_low fast_mos_slow_passives slow_mos_fast_passives fast_mos_cold
 CROSSING_BENCHES := stab_dda stab_mult stab_input cdta2_yn stab_loop cmul trim startup psrr
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  signoff sim signoff/crossings/rudbiq_crossings.toml $(CROSSING_BENCHES) --corner $$corner \

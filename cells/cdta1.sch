@@ -64,7 +64,6 @@ T {sets loop
 crossover} 3580 470 0 1 0.2 0.2 {}
 T {zero well below
 crossover} 3740 590 0 0 0.2 0.2 {}
-T {wire load} 3880 540 0 0 0.2 0.2 {}
 T {1 kOhm sense, loop gain test point} 3700 670 0 0 0.2 0.2 {}
 T {n1 regulated input} 4500 -150 0 0 0.5 0.5 {}
 T {n1 regulation amplifier} 4520 -70 0 0 0.3 0.3 {}
@@ -84,9 +83,7 @@ T {sets loop
 crossover} 4940 470 0 1 0.2 0.2 {}
 T {zero well below
 crossover} 5100 590 0 0 0.2 0.2 {}
-T {wire load} 5240 540 0 0 0.2 0.2 {}
 T {loop gain test point} 5060 670 0 0 0.2 0.2 {}
-T {wire load} 5700 820 0 0 0.2 0.2 {}
 T {n1 mirror into z} 5720 -70 0 0 0.3 0.3 {}
 T {0.5 V degeneration} 5930 90 0 0 0.2 0.2 {}
 T {copy into z} 5880 230 0 0 0.2 0.2 {}
@@ -100,7 +97,6 @@ and with 12 uA of reference} 6280 230 0 0 0.2 0.2 {}
 T {cascode for R_z
 wide for MZ1 headroom} 6280 370 0 0 0.2 0.2 {}
 T {C_z to VSS, sets f_U} 6670 590 0 0 0.2 0.2 {}
-T {wire load} 6900 590 0 0 0.2 0.2 {}
 T {loop gain test point} 6940 440 0 0 0.2 0.2 {}
 T {Keep the z, zg, sp and sn labels.
 The loop gain decks reach them by name.} 6600 120 0 0 0.2 0.2 {}
@@ -271,8 +267,6 @@ N 4040 600 4060 600 {lab=gp}
 N 3600 420 3600 460 {lab=gp}
 N 3600 520 3600 560 {lab=cp}
 N 3600 620 3600 640 {lab=VSS}
-N 3860 420 3860 460 {lab=gp}
-N 3860 520 3860 550 {lab=VSS}
 N 3480 600 3500 600 {lab=sp}
 N 3500 600 3500 700 {lab=sp}
 N 3500 700 3770 700 {lab=sp}
@@ -314,16 +308,12 @@ N 5400 600 5420 600 {lab=gn}
 N 4960 420 4960 460 {lab=gn}
 N 4960 520 4960 560 {lab=cn}
 N 4960 620 4960 640 {lab=VSS}
-N 5220 420 5220 460 {lab=gn}
-N 5220 520 5220 550 {lab=VSS}
 N 4840 600 4860 600 {lab=sn}
 N 4860 600 4860 700 {lab=sn}
 N 4860 700 5130 700 {lab=sn}
 N 5190 700 5460 700 {lab=N}
 N 5460 700 5680 700 {lab=N}
 N 5680 700 5860 700 {lab=N}
-N 5680 700 5680 740 {lab=N}
-N 5680 800 5680 1080 {lab=VSS}
 N 5780 0 5780 70 {lab=VDD}
 N 5780 130 5780 210 {lab=snz}
 N 5500 240 5520 240 {lab=nd}
@@ -343,11 +333,9 @@ N 6520 480 6820 480 {lab=z}
 N 6820 480 6970 480 {lab=z}
 N 6180 410 6180 480 {lab=z}
 N 6520 480 6520 570 {lab=z}
-N 6820 480 6820 570 {lab=z}
 N 6520 630 6520 1080 {lab=VSS}
 N 6520 0 6520 370 {lab=VDD}
 N 6520 430 6520 480 {lab=z}
-N 6820 630 6820 1080 {lab=VSS}
 N 7030 480 7090 480 {lab=zg}
 N 7400 0 7400 70 {lab=VDD}
 N 7400 130 7400 210 {lab=sfa}
@@ -484,7 +472,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4080 800 0 0 {name=MP1 l=12u w=60u ng=5 m=1 model
 C {sg13g2_pr/rppd.sym} 4100 940 0 0 {name=RP1 w=3e-06 l=1259.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3600 490 0 0 {name=RP2 w=5e-07 l=291.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3600 590 0 0 {name=CP1 w=3.16e-05 l=3.16e-05 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3860 490 0 0 {name=CW1 C=10f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3800 700 1 0 {name=RP3 w=5e-07 l=1.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4580 240 0 1 {name=MN5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4780 240 0 0 {name=MN6 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -498,9 +485,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 5440 800 0 0 {name=MN1 l=12u w=12u ng=1 m=1 model
 C {sg13g2_pr/rppd.sym} 5460 940 0 0 {name=RN1 w=5e-07 l=1070.11u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 4960 490 0 0 {name=RN2 w=5e-07 l=58.11u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 4960 590 0 0 {name=CN1 w=3.16e-05 l=3.16e-05 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5220 490 0 0 {name=CW2 C=10f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5160 700 1 0 {name=RN5 w=5e-07 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 5680 770 0 0 {name=CW3 C=50f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5780 100 0 0 {name=RN4 w=5e-07 l=972.8u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5760 240 0 0 {name=MN9 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5800 380 0 1 {name=MN10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -509,7 +494,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 6160 240 0 0 {name=MZ1 l=12u w=48u ng=4 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 6160 380 0 0 {name=MZ2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6520 600 0 0 {name=CZ1 w=11.67e-06 l=11.67e-06 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6520 400 2 1 {name=CZ2 w=11.67e-06 l=11.67e-06 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6820 600 0 0 {name=CW4 C=20f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 7000 480 3 1 {name=RT5 w=5e-07 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=RT3 w=3e-06 l=37.91u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7380 240 0 0 {name=MT4 l=4u w=120u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -2,7 +2,7 @@
 """Types out cells/divider.spice: the k = 1/100 current divider of mcore and its VREF replica."""
 from pathlib import Path
 
-from rppd import MODEL_OFFSET, length, value
+from rppd import MODEL_OFFSET, drawn, length, value
 
 RU = 10e3
 BIG_UNITS = 99
@@ -12,9 +12,9 @@ BIG_UNITS = 99
 BIG_WIDTH = 0.5e-6
 THEVENIN_WIDTH = 2e-6
 
-BIG_LENGTH = length(RU, BIG_WIDTH)
+BIG_LENGTH = drawn(length(RU, BIG_WIDTH))
 # a wide unit has the same value as a 0.5 um unit, so k holds exactly
-THEVENIN_LENGTH = length(value(BIG_LENGTH, BIG_WIDTH), THEVENIN_WIDTH, offset=MODEL_OFFSET)
+THEVENIN_LENGTH = drawn(length(value(BIG_LENGTH, BIG_WIDTH), THEVENIN_WIDTH, offset=MODEL_OFFSET))
 
 
 def unit(name, a, b, width, size, body="VSS"):

@@ -13,5 +13,15 @@ def length(resistance, width, sheet_ohms=SHEET_OHMS, offset=SIZING_OFFSET):
     return (resistance - HEAD / width) * (width + offset) / sheet_ohms
 
 
+def drawn(length_m, grid=5e-9):
+    """A length on the kit's 5 nm drawing grid."""
+    return round(length_m / grid) * grid
+
+
+def head_length(width, sheet_ohms=SHEET_OHMS, offset=MODEL_OFFSET):
+    """The body length whose resistance equals one head's."""
+    return HEAD / width * (width + offset) / sheet_ohms
+
+
 def value(length_m, width, sheet_ohms=SHEET_OHMS, offset=MODEL_OFFSET):
     return HEAD / width + sheet_ohms * length_m / (width + offset)

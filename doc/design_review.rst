@@ -261,3 +261,63 @@ change, by hand calculation. Its findings:
      - minor
      - None: OUT is specified against VCM, and the next stage must reference VCM.
      - Stated in the README.
+
+Layout of the core
+------------------
+
+The drawn core (``layout/mcore.py``) changed no block of the plan, so it had no review of its
+own. The cases below came up while drawing it and running the filter on its extraction, and
+each has a note in ``doc/notes/`` where it was a failure. The figures are from ``signoff sim``
+runs on the extracted core at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic extracts every rppd body as a net that joins no device. With 450 of them the
+       operating point of one testbench took 7 min 22 s, which no CI budget holds.
+     - serious
+     - ``rshunt=1e12`` in the spice options of both configurations (9 s); the cmul figures
+       moved by under 0.01 percentage points. 1e13 was as fast but stopped one start-up run
+       at a crossing.
+     - Every run on the extracted core, and the CI wall time.
+   * - L2
+     - Serial rppd segments each add a head, and uneven heads across the p1 family and the
+       fold sources moved the offset by up to 12 mV.
+     - serious
+     - Segments shortened by their extra heads; the extracted offset is within 0.5 mV of the
+       schematic's at tt, slow and fast.
+     - ``offset_nominal``, ``offset``, ``iref_range_offset``.
+   * - L3
+     - The tall fingers of MP2 reached 20.07 um from a substrate tie. The kit's deck passed,
+       and only the Euclidean measure that the rule states caught it.
+     - moderate
+     - VSS track and ties above the small NMOS row (farthest N+ point 16.2 um).
+     - ``lu_b`` in ``signoff/mcore.toml``.
+   * - L4
+     - p1 carries 100 fF of wiring (the plan estimated 50 fF): the P pin sits at cdta1's east
+       edge while the MP1 units spread over the whole mirror row.
+     - minor
+     - None needed: the multiplier's phase error at slow reads 4.38 deg (4.20 on the
+       schematic) and the input loops keep 56.5 deg at fast.
+     - ``cmul_phase``, ``stab_input``.
+   * - L5
+     - The device arrays of cdta1 have no dummies, so the units at each end of an
+       interdigitated row see other neighbours than the inner ones.
+     - minor
+     - None yet. The offset row on mismatch already misses its budget for area reasons
+       (``doc/notes/cdta1-offset-matching.md``); a systematic end effect is not modelled by the
+       kit and would show only in silicon.
+     - ``offset`` (mismatch only).
+   * - L6
+     - The wide Thevenin and replica units and the narrow R_big units share one array but not
+       one width, so the width offset still enters k (V6).
+     - minor
+     - The three groups have the same centroid within 2.5 nm, with dummies on every side.
+     - ``cmul`` at every corner on the extracted core.

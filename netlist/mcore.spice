@@ -13,8 +13,4 @@ XA p1 n1 d N vref IB VDD VSS cdta1
 * k = 1/100 divider and VREF replica
 XK d p1 vref VDD VSS divider
 
-* wire loads
-XCW1 d VSS cparasitic C=50f
-XCW2 p1 VSS cparasitic C=50f
-XCW3 vref VSS cparasitic C=20f
 .ends mcore

@@ -98,6 +98,32 @@ fast (`doc/crossings.md`).
 | Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.82 | us | slow iref=8u | 53.218 | 75.82 | met on the schematic |
 | Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 41.157 | dB | slow | 41.157 | 42.925 | met on the schematic |
 
+## The drawn core
+
+The multiplier core `mcore` (cdta1, the divider and C) is the drawn block. `layout/mcore.py`
+places the kit's PCells one at a time in KLayout, and `make layout` writes
+`build/layout/mcore.gds`. The picture below comes from `make layout-png`.
+
+![mcore layout](doc/mcore_layout.png)
+
+cdta1 (left) is built as rows of devices, each row with a routing channel above it that holds
+one Metal3 track per net. Devices reach their tracks on Metal2, and runs between channels are
+Metal4. The fold sources and sinks, the transconductor pair, the p1 and n1 regulation pairs
+and the mirror family that shares vbnd are split into units and interdigitated, and the 3 um
+resistors of that family sit side by side in one band. The divider (right) is one array of
+rppd units, whose column pattern is the `COLUMNS` string in `layout/divider.py`: R_big's 99
+units in columns of three, and the six Thevenin and six replica units as wide columns, each
+Thevenin unit point-symmetric to its replica unit about the centre, with dummy units on every
+side. C is a 2 x 2 quad of 2.5 pF plates under the divider, bottom plates on OUT.
+
+A long resistor is drawn as serial segments, and each segment is shortened by the head
+resistance that the extra segments add (`doc/notes/mcore-segment-heads.md`). Magic extracts
+every resistor body as a net of its own, so both configurations give each node 1 TOhm to
+ground (`rshunt`), without which one operating point took minutes
+(`doc/notes/mcore-resistor-body-nets.md`).
+
+LAYOUT_FIGURES
+
 ## Getting started
 
 On a fresh machine, two commands do all the set-up. `make` netlists the leaf cells and runs
@@ -123,10 +149,11 @@ that everything that failed is listed, with its reason, in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
+| `layout/` | KLayout scripts of the drawn core: `mcore.py` places `cdta1.py`, the divider array of `divider.py` and C, wires and labels them; `kit.py` holds the kit's layers, PCells and vias; `png.py` draws the picture in `doc/` |
 | `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py`, both sizing rppd through `rppd.py` |
 | `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C) and `rudbiq.spice` (the top, with Ca and Cf) |
 | `benches/` | ngspice testbenches, one per figure group |
-| `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range |
+| `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range, and our own LU.b and wide-metal space measurement of the drawn core |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`rudbiq.toml` for the filter, `mcore.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | the design review table and the notes on design failures |

@@ -15,11 +15,32 @@ defined in `signoff/crossings/rudbiq_crossings.toml`.
 
 ## Results
 
-All figures come from the schematic, from one `make crossings` run on 2026-12-25 after the bias
-and reference change, with no mismatch samples. The psrr figures of slow_hot and fast_hot_low
-come from a second run of that testbench alone, because the first ran before the 1 pF load on the
-VCM pin was added to it. The trim figures are at the best code, chosen as in the trim testbench.
-The offset columns are OUT - IN at IREF 10, 8 and 12 uA.
+Every figure below comes from the filter with the extracted core (`build/layout/mcore.gds`,
+capacitance only) and the other blocks on the schematic, from one `make crossings` run on
+2026-12-25 with no mismatch samples. The trim figures are at the best code, chosen as in the
+trim testbench. The offset columns are OUT - IN at IREF 10, 8 and 12 uA.
+
+| Crossing | f0 at code 4, Hz | best code | f0, Hz | Q | cmul % | cmul deg | stab_loop PM / GM | stab_mult PM | stab_dda PM | stab_input worst PM | Re{Y_N}, uS | settle, us | offset, mV | at 8 / 12 uA, mV | psrr, dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 8135 | 7 | 9716 | 0.711 | 1.01 | 4.94 | 80.6 / 13.2 | 85.5 | 66.0 | 63.2 | 48.1 | 75 | -7.3 | -5.7 / -11.4 | 40.2 |
+| fast_hot_low | 12138 | 1 | 10166 | 0.716 | 0.46 | 3.85 | 78.6 / 10.6 | 85.2 | 56.2 | 56.6 | 59.2 | 54 | -3.5 | -2.8 / -4.6 | 41.5 |
+| fast_mos_slow_passives | 8117 | 7 | 9696 | 0.714 | 0.57 | 4.65 | 80.4 / 12.9 | 85.3 | 65.9 | 62.3 | 48.3 | 73 | -2.2 | 0.4 / -5.1 | 43.6 |
+| slow_mos_fast_passives | 12383 | 0 | 9773 | 0.715 | 0.32 | 3.37 | 79.5 / 11.7 | 84.9 | 61.8 | 54.0 | 60.5 | 56 | -3.8 | -6.0 / -2.9 | 43.3 |
+| fast_mos_cold | 12350 | 0 | 9746 | 0.717 | 0.07 | 3.18 | 79.4 / 11.3 | 84.7 | 61.7 | 52.6 | 60.5 | 54 | 2.4 | 1.6 / 1.7 | 43.8 |
+
+Every block works at every crossing and every row holds. The untrimmed f0 spans 8.12 to
+12.38 kHz, and the top code still reaches 9.70 kHz at fast_mos_slow_passives, 1 % above the
+9.6 kHz limit. The gain margin of the filter loop is smallest at fast_hot_low (10.6 dB), as at
+the fast corner. The supply rejection at slow_hot fell from 41.0 to 40.2 dB with the drawn core,
+0.2 dB above its limit, because p1 and z now carry wiring capacitance to the rails (design
+review V5). An earlier run of this set, with `rshunt=1e13`, stopped the start-up run at
+fast_mos_slow_passives and 12 uA with "timestep too small". With `rshunt=1e12` it settles
+(`doc/notes/mcore-resistor-body-nets.md`).
+
+### Before the core was drawn
+
+The same run on the schematic, after the bias and reference change (the psrr figures of
+slow_hot and fast_hot_low from a second run of that testbench with the 1 pF VCM load):
 
 | Crossing | f0 at code 4, Hz | best code | f0, Hz | Q | cmul % | cmul deg | stab_loop PM / GM | stab_mult PM | stab_dda PM | stab_input worst PM | Re{Y_N}, uS | settle, us | offset, mV | at 8 / 12 uA, mV | psrr, dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,11 +49,6 @@ The offset columns are OUT - IN at IREF 10, 8 and 12 uA.
 | fast_mos_slow_passives | 8120 | 7 | 9699 | 0.714 | 0.74 | 4.59 | 81.9 / 13.1 | 85.7 | 65.9 | 62.3 | 48.3 | 73 | -1.6 | 0.6 / -4.3 | 42.1 |
 | slow_mos_fast_passives | 12386 | 0 | 9776 | 0.716 | 0.50 | 3.30 | 81.0 / 11.6 | 85.2 | 61.8 | 54.0 | 60.5 | 56 | -5.4 | -7.7 / -4.7 | 41.8 |
 | fast_mos_cold | 12353 | 0 | 9750 | 0.718 | 0.22 | 3.10 | 80.9 / 11.2 | 85.0 | 61.7 | 52.6 | 60.5 | 54 | 0.6 | 0.0 / -0.2 | 43.4 |
-
-Every block works at every crossing and every row holds. The untrimmed f0 spans 8.12 to
-12.39 kHz, and the top code still reaches 9.70 kHz at fast_mos_slow_passives, 1 % above the
-9.6 kHz limit. The gain margin of the filter loop is smallest at fast_hot_low (10.7 dB), as at
-the fast corner, and the supply rejection at slow_hot (41.0 dB).
 
 ## Mismatch runs outside CI
 
