@@ -291,7 +291,7 @@ runs on the extracted core at the corner named.
      - Serial rppd segments each add a head, and uneven heads across the p1 family and the
        fold sources moved the offset by up to 12 mV.
      - serious
-     - Segments shortened by their extra heads; the extracted offset is within 0.5 mV of the
+     - Segments shortened by their extra heads; the extracted offset is within 1 mV of the
        schematic's at tt, slow and fast.
      - ``offset_nominal``, ``offset``, ``iref_range_offset``.
    * - L3
@@ -301,11 +301,11 @@ runs on the extracted core at the corner named.
      - VSS track and ties above the small NMOS row (farthest N+ point 16.2 um).
      - ``lu_b`` in ``signoff/mcore.toml``.
    * - L4
-     - p1 carries 100 fF of wiring (the plan estimated 50 fF): the P pin sits at cdta1's east
+     - p1 carries 93 fF of wiring (the plan estimated 50 fF): the P pin sits at cdta1's east
        edge while the MP1 units spread over the whole mirror row.
      - minor
-     - None needed: the multiplier's phase error at slow reads 4.38 deg (4.20 on the
-       schematic) and the input loops keep 56.5 deg at fast.
+     - None needed: in the CI run the multiplier's phase error at slow reads 4.25 deg (4.20 on
+       the schematic) and the input loops keep 56.5 deg at fast.
      - ``cmul_phase``, ``stab_input``.
    * - L5
      - The device arrays of cdta1 have no dummies, so the units at each end of an

@@ -49,54 +49,57 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 
 ## Results
 
-Every figure below comes from the schematic (the leaf netlists with estimated wire loads,
-no layout yet), from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean clone on
-2026-12-25, copied from its `spec/table.md`. The worst corner is named in each row; the f0, Q
-and multiplier mismatch rows use five fixed-seed samples at typical, and the offset row 30
-samples at every corner. The run ended SIGNOFF OPEN: the model's row is not measured yet and
-the offset under mismatch misses its 12 mV sigma budget, and both, with the other parts not
-built yet, are listed in `signoff/pending`. The shortest testbenches were also run at five
-crossings of the ranges, and the multiplier and trim testbenches with 30 samples at slow and
-fast (`doc/crossings.md`).
+Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
+clone on 2026-12-25 (14 min 39 s on 8 cores), copied from its `spec/table.md`. Every testbench
+that contains mcore simulates the extracted core (capacitance only, from
+`build/layout/mcore.gds`) with the other blocks on their schematics, marked "extracted core"
+in the last column; the sign-off table itself says "on the schematic" for these rows, because
+bias, dda, cdta2 and trim are not drawn. The difference amplifier's and the inductor's own
+testbenches hold schematics only. The worst corner is named in each row; the f0, Q and
+multiplier mismatch rows use five fixed-seed samples at typical, and the offset row 30 samples
+at every corner. The run ended SIGNOFF OPEN: the model's row is not measured yet and the offset
+under mismatch misses its 12 mV sigma budget, and both, with the other parts not built yet,
+are listed in `signoff/pending`. The shortest testbenches were also run at five crossings of the
+ranges on the extracted core (`doc/crossings.md`).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0017526 | dB | tt | 0.0017526 | 0.0017526 | met on the schematic |
-| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0036106 | dB | slow | 0.00014095 | 0.0036106 | met on the schematic |
-| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -20.826 | dB | fast | -27.536 | -20.826 | met on the schematic |
-| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 10156 | Hz | fast | 9912.5 | 10156 | met on the schematic |
-| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.71883 |  | fast | 0.71064 | 0.71883 | met on the schematic |
-| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9909 | Hz | tt sample 3 | 9909 | 9966.8 | met on the schematic |
-| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.71709 |  | tt sample 4 | 0.71333 | 0.71709 | met on the schematic |
-| f0 at the nominal trim code, reported | no limit | 9933.1 | Hz | tt | 8299 | 12127 | measured on the schematic (stretch) |
-| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 0.85097 | % | slow | 0.47603 | 0.85097 | met on the schematic |
-| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.2 | deg | slow | 3.6709 | 4.2 | met on the schematic |
-| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 0.69047 | % | tt sample 1 | 0.26685 | 0.69047 | met on the schematic |
-| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 3.9556 | deg | tt sample 3 | 3.8705 | 3.9556 | met on the schematic |
-| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -74.788 | dB | slow | -81.236 | -74.788 | met on the schematic |
-| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 72.165 | dB | slow | 72.165 | 72.266 | met on the schematic |
-| Dynamic range, stretch goal (transistors) | at least 72 | 72.165 | dB | slow | 72.165 | 72.266 | met on the schematic (stretch) |
-| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.071 | dB | fast | 36.071 | 42.639 | met on the schematic |
-| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 53.859 | dB | fast | 53.859 | 59.22 | met on the schematic |
-| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 762.66 | uA | tt | 762.66 | 762.66 | met on the schematic |
-| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 75.069 | us | slow | 54.06 | 75.069 | met on the schematic |
-| Phase margin of the difference amplifier's own loop with its real load (transistors) | at least 45 | 56.176 | deg | fast | 56.176 | 71.236 | met on the schematic |
-| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 85.361 | deg | slow | 85.361 | 85.486 | met on the schematic |
-| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 79.803 | deg | fast | 79.803 | 82.825 | met on the schematic |
-| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.547 | dB | fast | 10.547 | 14.445 | met on the schematic |
-| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 122.89 | met on the schematic |
-| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
-| Two-tone SFDR of the model, stretch goal | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.866 | dB | slow | -57.895 | -50.866 | met on the schematic |
-| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7754 | % | tt | 4.6768 | 4.7754 | met on the schematic |
-| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.274 | uS | slow | 49.274 | 59.264 | met on the schematic |
-| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.72049 |  | fast | 0.71064 | 0.72049 | met on the schematic |
-| DC of OUT against IN once settled, 3 sigma of 30 mismatch samples; the 12 mV sigma budget (transistors) | at least -36, at most 36 | -47.521 | mV | slow, 3sigma of 30 samples | -47.521 | 42.357 | missed on the schematic |
-| DC of OUT against IN once settled, without mismatch; one sigma of the budget (transistors) | at least -12, at most 12 | -5.198 | mV | slow | -5.198 | 0.219 | met on the schematic |
-| Drift of OUT over the last 0.2 ms of the start-up run, so that the offset rows read a settled state (transistors) | at least -1000, at most 1000 | 0 | uV | tt | 0 | 0 | met on the schematic |
-| DC of OUT against IN with the reference current 20 % low and high; a wrong p1 balance latches the filter (transistors) | at least -36, at most 36 | -4.6623 | mV | slow iref=8u | -4.6623 | 1.061 | met on the schematic |
-| Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.82 | us | slow iref=8u | 53.218 | 75.82 | met on the schematic |
-| Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 41.157 | dB | slow | 41.157 | 42.925 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors, typical) | at least -0.5, at most 0.5 | 0.0015756 | dB | tt | 0.0015756 | 0.0015756 | met | extracted core |
+| Passband gain at 1 kHz, whole filter in transient at the nominal trim code (transistors) | at least -0.5, at most 0.5 | 0.0034145 | dB | slow | -1.0838e-05 | 0.0034145 | met | extracted core |
+| Gain at 40 kHz, whole filter in transient at the nominal trim code (transistors) | at most -18 | -20.844 | dB | fast | -27.555 | -20.844 | met | extracted core |
+| f0 at the best trim code (transistors, extracted core) | at least 9600, at most 10400 | 10152 | Hz | fast | 9909.4 | 10152 | met | extracted core |
+| Q at the best trim code (transistors, extracted core) | at least 0.639, at most 0.781 | 0.71764 |  | fast | 0.70983 | 0.71764 | met | extracted core |
+| f0 at each sample's best trim code (transistors, extracted core, mismatch) | at least 9600, at most 10400 | 9898.8 | Hz | tt sample 4 | 9898.8 | 9941.1 | met | extracted core |
+| Q at each sample's best trim code (transistors, extracted core, mismatch) | at least 0.639, at most 0.781 | 0.71521 |  | tt sample 2 | 0.71102 | 0.71521 | met | extracted core |
+| f0 at the nominal trim code, reported | no limit | 9930 | Hz | tt | 8296 | 12124 | measured (stretch) | extracted core |
+| Largest deviation of the effective capacitance from 100 C, 200 Hz to 20 kHz (extracted core) | at most 5 | 0.68688 | % | slow | 0.28547 | 0.68688 | met | extracted core |
+| Largest deviation of the multiplier's phase from -90 degrees, 200 Hz to 20 kHz (extracted core) | at most 6 | 4.2542 | deg | slow | 3.7543 | 4.2542 | met | extracted core |
+| Effective capacitance deviation from 100 C under mismatch (extracted core) | at most 5 | 0.46996 | % | tt sample 1 | 0.1057 | 0.46996 | met | extracted core |
+| Multiplier phase deviation under mismatch (extracted core) | at most 6 | 4.0035 | deg | tt sample 3 | 3.9567 | 4.0035 | met | extracted core |
+| THD at 0.8 Vpp output with a 2 kHz input (transistors) | at most -50 | -74.788 | dB | slow | -81.779 | -74.788 | met | extracted core |
+| 1%-THD output amplitude over .noise output noise integrated from 100 Hz to 20 kHz; the worst corner counts (transistors) | at least 66 | 72.171 | dB | slow | 72.171 | 72.274 | met | extracted core |
+| Dynamic range, stretch goal (transistors) | at least 72 | 72.171 | dB | slow | 72.171 | 72.274 | met (stretch) | extracted core |
+| Least attenuation from 100 kHz to 300 kHz (extracted core) | at least 30 | 36.097 | dB | fast | 36.097 | 42.695 | met | extracted core |
+| Least attenuation from 300 kHz to 1 MHz (extracted core) | at least 20 | 53.708 | dB | fast | 53.708 | 59.406 | met | extracted core |
+| Supply current, settled, from a transient (transistors, typical) | at most 1200 | 762.75 | uA | tt | 762.75 | 762.75 | met | extracted core |
+| Time from the supply ramp until the output stays within 10 mV of its final level (transistors) | at most 500 | 75.049 | us | slow | 54.053 | 75.049 | met | extracted core |
+| Phase margin of the difference amplifier's own loop with its real load (transistors) | at least 45 | 56.176 | deg | fast | 56.176 | 71.236 | met | schematic |
+| Phase margin of the multiplier's current loop through the divider (transistors) | at least 45 | 84.955 | deg | slow | 84.955 | 85.201 | met | extracted core |
+| Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 78.487 | deg | fast | 78.487 | 81.141 | met | extracted core |
+| Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.487 | dB | fast | 10.487 | 14.454 | met | extracted core |
+| Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 124.31 | met | extracted core |
+| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured | model |
+| Two-tone SFDR of the model, stretch goal | at least 60 |  | dB |  |  |  | not measured (stretch) | model |
+| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.946 | dB | slow | -58.022 | -50.946 | met | extracted core |
+| Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7478 | % | tt | 4.6562 | 4.7478 | met | extracted core |
+| Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.273 | uS | slow | 49.273 | 59.264 | met | schematic |
+| Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.71901 |  | fast | 0.70983 | 0.71901 | met | extracted core |
+| DC of OUT against IN once settled, 3 sigma of 30 mismatch samples; the 12 mV sigma budget (transistors) | at least -36, at most 36 | -49.844 | mV | slow, 3sigma of 30 samples | -49.844 | 38.363 | missed | extracted core |
+| DC of OUT against IN once settled, without mismatch; one sigma of the budget (transistors) | at least -12, at most 12 | -5.0323 | mV | slow | -5.0323 | 1.063 | met | extracted core |
+| Drift of OUT over the last 0.2 ms of the start-up run, so that the offset rows read a settled state (transistors) | at least -1000, at most 1000 | 0 | uV | tt | 0 | 0 | met | extracted core |
+| DC of OUT against IN with the reference current 20 % low and high; a wrong p1 balance latches the filter (transistors) | at least -36, at most 36 | -4.3277 | mV | slow iref=8u | -4.3277 | 2.003 | met | extracted core |
+| Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.878 | us | slow iref=8u | 53.264 | 75.878 | met | extracted core |
+| Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 40.709 | dB | slow | 40.709 | 43.386 | met | extracted core |
 
 ## The drawn core
 
@@ -122,7 +125,21 @@ every resistor body as a net of its own, so both configurations give each node 1
 ground (`rshunt`), without which one operating point took minutes
 (`doc/notes/mcore-resistor-body-nets.md`).
 
-LAYOUT_FIGURES
+| Figure of the drawn core | Value |
+|---|---|
+| Bounding box | 142,890 um2 (0.143 mm2) |
+| DRC, the kit's KLayout deck | no error |
+| LVS | match |
+| Extracted wiring capacitance, all nets | 6.65 pF, of which 3.0 pF on resistor bodies |
+| Wiring on p1, d, vref, z and N | 93, 24, 49, 21 and 42 fF |
+| Wiring on the 98 inner nodes of R_big | 43 fF |
+| Farthest N+ point from a substrate tie (own LU.b measurement) | 16.2 um |
+| Wide-metal space violations (own measurement) | 0 |
+| Phase margin of the multiplier loop, core alone | 85.0 deg at slow |
+
+These come from `signoff run signoff/mcore.toml` in the same CI run, which ended SIGNOFF PASS,
+and from its extracted netlist. The planted layout fault (`tests/faults/divider_jumper.patch`,
+a dropped jumper in R_big) is caught by LVS.
 
 ## Getting started
 
@@ -136,13 +153,17 @@ the function testbench at the typical corner, so you can see the filter work:
     make test
 
 `make sim BENCH=trim CORNER=slow` runs one testbench at one corner, and `make signoff` runs the
-whole sign-off. `make schematics` types out the two regular cells, `trim` and the divider, again.
+whole sign-off of the filter and of the drawn core. `make layout` draws the core (it needs
+KLayout, and the `klayout` Python module for our own rule measurement), and `make crossings`
+runs the shortest testbenches at the crossings of the ranges. `make schematics` types out the
+two regular cells, `trim` and the divider, again.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every figure against the
 specification's limits in `signoff/rudbiq.limits.toml` at the typical, slow and fast
-corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+corners. `signoff/mcore.toml` signs off the drawn core on its own: DRC, LVS, the extraction,
+the multiplier loop's phase margin and our own LU.b and wide-metal space measurements. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed, with its reason, in `signoff/pending`.
 
 ## Layout of the repository
