@@ -39,7 +39,7 @@ build/netlist/mcore.spice: netlist/mcore.spice build/netlist/cdta1.spice cells/d
 
 # the drawn core, in KLayout with the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_SCRIPTS := layout/kit.py layout/cdta1.py layout/divider.py layout/mcore.py
+LAYOUT_SCRIPTS := layout/kit.py layout/cdta1.py layout/divider.py layout/mcore.py cells/rppd.py cells/divider.py
 
 layout: build/layout/mcore.gds
 

@@ -1,5 +1,6 @@
 """Divider of mcore: R_big, the Thevenin network and its VREF replica in one rppd array."""
 
+import importlib.util
 import os
 import sys
 
@@ -32,6 +33,8 @@ TRACKS = {
 }
 TRACK_WIDTH = 0.3
 
+# The pitch, the centring of the wide units and their dummies are built around these
+# sizes, so draw() refuses a schematic whose units have other ones.
 SMALL_W, SMALL_L = 0.5, 19.19
 WIDE_W, WIDE_L = 2.0, 76.225
 PITCH = 20.4
@@ -88,7 +91,22 @@ def chain():
     return order
 
 
+def schematic_units():
+    """Width and length of the R_big and Thevenin units in cells/divider.py, in um."""
+    cells = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
+    sys.path.append(cells)
+    spec = importlib.util.spec_from_file_location("divider_cell", os.path.join(cells, "divider.py"))
+    source = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(source)
+    return [round(value * 1e6, 4) for value in (source.BIG_WIDTH, source.BIG_LENGTH,
+                                                source.THEVENIN_WIDTH, source.THEVENIN_LENGTH)]
+
+
 def draw(layout):
+    units = schematic_units()
+    if units != [SMALL_W, SMALL_L, WIDE_W, WIDE_L]:
+        raise ValueError(f"cells/divider.py has units {units}, the array is drawn for "
+                         f"{[SMALL_W, SMALL_L, WIDE_W, WIDE_L]}")
     cell = layout.create_cell("divider")
     small = kit.pcell(layout, "rppd", w=f"{SMALL_W}u", l=f"{SMALL_L}u", b="0")
     wide = kit.pcell(layout, "rppd", w=f"{WIDE_W}u", l=f"{WIDE_L}u", b="0")
@@ -263,4 +281,4 @@ if __name__ == "__main__":
     divider, pins = draw(layout)
     for net, (layer_name, box) in pins.items():
         kit.label(divider, net, layer_name, box.left, box.bottom, box.right, box.top)
-    layout.write(out)  # noqa: F821
+    layout.write(globals().get("out", "divider.gds"))

@@ -140,8 +140,8 @@ def test_divider_wide_units_equal_the_narrow_unit():
     wide = rppd.value(divider.THEVENIN_LENGTH, divider.THEVENIN_WIDTH)
     # a 0.5 um unit of 19.19 um reads 9883 ohm in the kit's model at typical
     assert abs(narrow - 9883) < 5
-    # both lengths sit on the 5 nm drawing grid, which moves the wide unit by under 3e-5
-    assert abs(wide / narrow - 1) < 1e-4
+    # both lengths sit on the 5 nm drawing grid, which moves the wide unit by half a step at most
+    assert abs(wide / narrow - 1) < 2.5e-9 / divider.THEVENIN_LENGTH + 1e-9
     for size in (divider.BIG_LENGTH, divider.THEVENIN_LENGTH):
         assert abs(size / 5e-9 - round(size / 5e-9)) < 1e-6
     assert 3.9 * divider.BIG_LENGTH < divider.THEVENIN_LENGTH < 4.1 * divider.BIG_LENGTH

@@ -166,6 +166,10 @@ corners. `signoff/mcore.toml` signs off the drawn core on its own: DRC, LVS, the
 the multiplier loop's phase margin and our own LU.b and wide-metal space measurements. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed, with its reason, in `signoff/pending`.
 
+RUDBIQ holds no synthesised logic and no memory. The only digital part is the trim cell's
+3-to-8 decoder, static CMOS gates drawn as transistors and simulated with the rest at every
+code by the trim testbench, so there is no logic testbench, flow run or planted logic fault.
+
 ## Layout of the repository
 
 | Folder | Contents |
