@@ -9,7 +9,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-png sim test signoff crossings clean
+.PHONY: all netlist layout layout-png sim test signoff crossings model-params model-test sweep twotone plots clean
 
 all: netlist layout
 	signoff sim $(CONFIG) function --corner tt
@@ -60,6 +60,29 @@ test:
 signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run signoff/mcore.toml
+
+# the model: its parameters come from the model bench of a sign-off run, or of model-params
+MODEL_CORNER ?= slow
+MODEL_PARAMS ?= build/signoff/rudbiq/spec/model/$(MODEL_CORNER)
+
+model-params: netlist layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0 --out build/model
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/rudbiq_tb.vvp model/rudbiq.sv model/rudbiq_tb.sv
+	vvp -n build/model/rudbiq_tb.vvp | tee build/model/rudbiq_tb.log
+	@grep -qx PASS build/model/rudbiq_tb.log
+
+sweep:
+	$(PYTHON) scripts/sweep.py $(MODEL_PARAMS) --out doc/sweep.csv --png doc/sweep.png
+
+twotone:
+	$(PYTHON) scripts/twotone.py $(MODEL_PARAMS) --out doc/twotone.csv --png doc/twotone.png
+
+# datasheet figures from the folders of the last sign-off run
+plots: doc/sweep.csv
+	$(PYTHON) scripts/plots.py --signoff build/signoff/rudbiq/spec --sweep doc/sweep.csv --out doc
 
 # shortest testbenches at the crossings of the ranges, once outside CI
 CROSSINGS := slow_hot fast_hot_low fast_mos_slow_passives slow_mos_fast_passives fast_mos_cold

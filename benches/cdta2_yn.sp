@@ -1,4 +1,5 @@
 cdta2 input admittance at N, trim code 4
+.include netlist/rudbiq.spice
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -9,9 +10,7 @@ Vn n 0 dc {vdd/3} ac 1
 
 Xcdta n x n2 rdt rdv vcm ib vdd 0 cdta2
 Xtrim x n2 rdt rdv 0 0 vdd vdd 0 trim
-XCa1 x 0 cap_cmim w=68.9u l=68.9u
-XCa2 x 0 cap_cmim w=68.9u l=68.9u
-XCa3 x 0 cap_cmim w=68.9u l=68.9u
+Xca x vdd 0 ca
 
 .control
 ac dec 10 10 1e5

@@ -1,4 +1,5 @@
 RUDBIQ regulated inputs p1, n1, p2, n2 and the V-I follower, local loop gains
+.include netlist/rudbiq.spice
 
 * supply, bias reference and the cmul fixture, p1 carrying C and n1 open as in mcore
 Vdd vdd 0 {vdd}
@@ -29,9 +30,7 @@ Rcm vcm_src vcm 10k
 Vnl nl 0 dc {vdd/3} ac {an}
 Xcdta nl x n2 rdt rdv vcm ibl vdd 0 cdta2
 Xtrim x n2 rdt rdv 0 0 vdd vdd 0 trim
-XCa1 x 0 cap_cmim w=68.9u l=68.9u
-XCa2 x 0 cap_cmim w=68.9u l=68.9u
-XCa3 x 0 cap_cmim w=68.9u l=68.9u
+Xca x vdd 0 ca
 
 * Each of these loops is a unity-gain follower of a pin (N for the V-I stage, VCM for p2 and n2),
 * so its loop gain is T = H/(1 - H) with H the closed-loop response.

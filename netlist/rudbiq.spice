@@ -22,13 +22,22 @@ xmcore OUTMUL NMUL ib_mcore VDD VSS mcore
 xcdta2 N X N2 RDT RDV VCM ib_cdta2 VDD VSS cdta2
 xtrim X N2 RDT RDV TRIM0 TRIM1 TRIM2 VDD VSS trim
 
+* Ca and Cf
+xca X VDD VSS ca
+xcf N IN cf
+
+.ends rudbiq_core
+
 * Ca, 3 x 7.13 pF. One plate returns to VDD and two to VSS, so Ca sees VDD/3 at every
 * frequency, like the gyrator's references.
+.subckt ca X VDD VSS
 xca1 X VDD cap_cmim w=68.9u l=68.9u
 xca2 X VSS cap_cmim w=68.9u l=68.9u
 xca3 X VSS cap_cmim w=68.9u l=68.9u
+.ends ca
 
 * Cf, 25 x 8 pF, bottom plate on IN
+.subckt cf N IN
 xcf1 N IN cap_cmim w=73u l=73u
 xcf2 N IN cap_cmim w=73u l=73u
 xcf3 N IN cap_cmim w=73u l=73u
@@ -54,5 +63,4 @@ xcf22 N IN cap_cmim w=73u l=73u
 xcf23 N IN cap_cmim w=73u l=73u
 xcf24 N IN cap_cmim w=73u l=73u
 xcf25 N IN cap_cmim w=73u l=73u
-
-.ends rudbiq_core
+.ends cf

@@ -71,11 +71,16 @@ def _window(time, value, frequency, periods, end=None):
     return grid, np.interp(grid, time, value)
 
 
-def tone(time, value, frequency, periods, end=None, harmonic=1):
-    """Peak amplitude of one harmonic of `frequency` over whole periods."""
+def phasor(time, value, frequency, periods, end=None, harmonic=1):
+    """Complex peak amplitude of one harmonic of `frequency` over whole periods, cosine at zero phase."""
     grid, samples = _window(time, value, frequency, periods, end)
     phase = 2 * math.pi * harmonic * frequency * grid
-    return 2 * abs(np.mean(samples * np.exp(-1j * phase)))
+    return 2 * np.mean(samples * np.exp(-1j * phase))
+
+
+def tone(time, value, frequency, periods, end=None, harmonic=1):
+    """Peak amplitude of one harmonic of `frequency` over whole periods."""
+    return abs(phasor(time, value, frequency, periods, end, harmonic))
 
 
 def thd_db(time, value, frequency, periods, harmonics=9, end=None):
