@@ -321,3 +321,52 @@ runs on the extracted core at the corner named.
      - minor
      - The three groups have the same centroid within 2.5 nm, with dummies on every side.
      - ``cmul`` at every corner on the extracted core.
+
+The model
+---------
+
+The real-number model (``model/rudbiq.sv``) and its bench change no block of the plan, so they
+had no review of their own. The plan's review had one finding on the model, M1 below. The other
+rows came up while fitting it, each with a note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A third-order term taken from HD3 at 0.8 Vpp alone extrapolates to -58 dB at 2 Vpp,
+       while OUT clips near its lower limit, so sweeps and SFDR would come out about 25 dB
+       optimistic.
+     - serious
+     - The rails and knee come from the difference amplifier's DC transfer, and A2, A3, the
+       lower rail and the knee are fitted to harmonics 2 to 5 of four transients from 0.3 to
+       1.07 times the headroom.
+     - ``model_thd_amplitude`` at every corner, ``sfdr_model``.
+   * - M2
+     - The trim coefficients were set in a block that never ran at time zero, so only G_N held
+       N and the step response took milliseconds.
+     - serious
+     - Coefficients worked out on every step where the code differs from the last one applied.
+     - ``model/rudbiq_tb.sv`` (tones at f0 at codes 4 and 0), ``model_f0``.
+   * - M3
+     - A single lag in the inductor put the stopband 5 dB off at 300 kHz.
+     - moderate
+     - A pole pair, G_N and C_N fitted from 20 kHz to 1.2 MHz, and G_M2 and TAU_A made exact
+       at 10 kHz, which took the f0 difference at code 4 from 0.7 % to 0.05 %.
+     - ``model_f0``, the response figure of the datasheet.
+   * - M4
+     - Harmonic levels do not tell the sign of A2 or A3.
+     - minor
+     - Signs from the harmonics aligned to the fundamental where the levels leave them open.
+     - ``tests/test_model.py``.
+   * - M5
+     - Under the z2 fault OUT sits 466 mV low at slow, so the model's THD sweep, which began
+       at 0.3 times the headroom, never crossed 1 % and the bench stopped before it printed Q.
+     - moderate
+     - The model's sweep starts at 0.05 times the headroom.
+     - The ``z2_fingers`` fault at every corner.

@@ -15,8 +15,10 @@ import model_records  # noqa: E402
 CODES = range(8)
 TONE = 2e3
 PERIODS = 2
-PEAKS = (0.3, 0.94, 0.99, 1.04, 1.1)
-MODEL_PEAKS = np.linspace(0.3, 1.2, 46)
+# drive peaks as shares of VCM - V_LOW; the transistors reach 1 % THD at 0.99 to 1.02 of it
+PEAKS = (0.3, 0.95, 1.01, 1.07)
+# the model's own search, fine near the rail; a large offset can move the 1 % point far down
+MODEL_PEAKS = np.concatenate([np.geomspace(0.05, 0.8, 9), np.linspace(0.82, 1.2, 20)])
 TWO_TONE = (500.0, 8, 10, 0.2)
 NOISE_BAND = (100.0, 20e3)
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -155,7 +157,7 @@ def distortion_deck(header, netlist, vdd, peak, index):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out)",
-        "tran 0.25u 1.5m 0 0.25u",
+        "tran 0.25u 1.25m 0 0.25u",
         f"wrdata model_distortion{index}.txt v(out)",
         ".endc",
         ".end",

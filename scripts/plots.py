@@ -158,7 +158,7 @@ def response_plot(signoff, corners, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     axes.set_title(f"Response at the code nearest 10 kHz, {TRANSISTORS} (solid) and model (dashed)", fontsize=10)
-    finish(plt, page, path, f"Sign-off run {os.path.abspath(signoff)}, model bench AC")
+    finish(plt, page, path, f"Sign-off run {os.path.relpath(signoff)}, model bench AC")
 
 
 def multiplier_plot(signoff, corners, path):
@@ -178,7 +178,7 @@ def multiplier_plot(signoff, corners, path):
     lower.set_xlim(100, 100e3)
     upper.legend(fontsize=8)
     upper.set_title(f"Multiplier at code 4, {TRANSISTORS}, band 200 Hz to 20 kHz shaded", fontsize=10)
-    finish(plt, page, path, f"Sign-off run {os.path.abspath(signoff)}, model bench AC")
+    finish(plt, page, path, f"Sign-off run {os.path.relpath(signoff)}, model bench AC")
 
 
 def thd_plot(signoff, sweep_path, path):
@@ -195,8 +195,8 @@ def thd_plot(signoff, sweep_path, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="upper left")
     axes.set_title(f"THD at 2 kHz, corner {corner}", fontsize=10)
-    finish(plt, page, path, f"Model sweep {os.path.abspath(sweep_path)}; transistor points from sign-off run "
-                            f"{os.path.abspath(signoff)}, model bench")
+    finish(plt, page, path, f"Model sweep {os.path.relpath(sweep_path)}; transistor points from sign-off run "
+                            f"{os.path.relpath(signoff)}, model bench")
 
 
 def noise_plot(signoff, corners, path):
@@ -216,7 +216,7 @@ def noise_plot(signoff, corners, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title(f"Output noise density at code 4, {TRANSISTORS} (solid) and model (dashed)", fontsize=10)
-    finish(plt, page, path, f"Sign-off run {os.path.abspath(signoff)}, model bench .noise")
+    finish(plt, page, path, f"Sign-off run {os.path.relpath(signoff)}, model bench .noise")
 
 
 def psrr_plot(signoff, corners, path):
@@ -235,7 +235,7 @@ def psrr_plot(signoff, corners, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title(f"Supply rejection at OUT, {TRANSISTORS}", fontsize=10)
-    finish(plt, page, path, f"Sign-off run {os.path.abspath(signoff)}, psrr bench")
+    finish(plt, page, path, f"Sign-off run {os.path.relpath(signoff)}, psrr bench")
 
 
 def main(argv=None):

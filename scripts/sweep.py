@@ -55,7 +55,7 @@ def corner_of(title):
 def run_header(parameters, parameter_folder):
     return [
         parameters["title"],
-        f"parameters from {os.path.abspath(parameter_folder)}",
+        f"parameters from {os.path.relpath(parameter_folder)}",
         f"corner: {corner_of(parameters['title'])}",
         "figures from the real-number model in Icarus (model/rudbiq.sv), not from transistors",
     ]
@@ -251,7 +251,7 @@ def main(argv=None):
     else:
         header.append(f"1 % THD (-40 dB) at {point:.4g} Vpp output")
     write_csv(args.out, header, COLUMNS, rows)
-    plot(args.png, rows, point, f"{parameters['title']}; {os.path.abspath(args.parameters)}")
+    plot(args.png, rows, point, f"{parameters['title']}; {os.path.relpath(args.parameters)}")
 
     bad = [row for row in rows if row["status"] != "ok"]
     print(f"sweep: {len(rows) - len(bad)} of {len(rows)} points measured, "

@@ -183,7 +183,7 @@ def main(argv=None):
         " and N move together out of band. The blocker rows of the model are therefore optimistic.",
     ]
     sweep.write_csv(args.out, header, COLUMNS, rows)
-    plot(args.png, args.work, rows, f"{parameters['title']}; {os.path.abspath(args.parameters)}")
+    plot(args.png, args.work, rows, f"{parameters['title']}; {os.path.relpath(args.parameters)}")
 
     for row in rows:
         if row["status"] != "ok":

@@ -141,6 +141,23 @@ These come from `signoff run signoff/mcore.toml` in the same CI run, which ended
 and from its extracted netlist. The planted layout fault (`tests/faults/divider_jumper.patch`,
 a dropped jumper in R_big) is caught by LVS.
 
+## The model
+
+`model/rudbiq.sv` is a real-number SystemVerilog model of the filter for the radio's chip
+simulations in Icarus Verilog. It steps the circuit's series RLC with the trapezoidal rule:
+Cf and the multiplier with its series loss between IN and N, the inductor at N with the pole
+pair, conductance and capacitance that cdta2 shows above the band, and an output stage with a
+second- and third-order term and soft limits at both rails. A seeded current at N gives the
+output noise. The model bench (`scripts/model.py`) takes every parameter from block
+simulations at the corner, on the extracted core, runs the model in Icarus, and compares its
+f0 and Q at every code, its 1 %-THD amplitude and its noise with the transistors. The datasheet
+(`doc/datasheet.md`) lists the parameters, their sources and the agreement at each corner, and
+says what the model leaves out.
+
+The planted fault `tests/faults/z2_fingers.patch` draws the z2 mirror of cdta2 with 21 fingers
+in place of 31. The model built from the blocks then predicts Q = 0.58, and the row `model_q`
+catches it.
+
 ## Getting started
 
 On a fresh machine, two commands do all the set-up. `make` netlists the leaf cells and runs
@@ -153,7 +170,11 @@ the function testbench at the typical corner, so you can see the filter work:
     make test
 
 `make sim BENCH=trim CORNER=slow` runs one testbench at one corner, and `make signoff` runs the
-whole sign-off of the filter and of the drawn core. `make layout` draws the core (it needs
+whole sign-off of the filter and of the drawn core. `make model-test` runs the model's
+self-checking testbench in Icarus. `make sweep` and `make twotone` run the model from the
+parameters of the last sign-off run (slow corner; `MODEL_CORNER=tt` for another, or
+`make model-params` and `MODEL_PARAMS=build/model/spec/model/slow` without a sign-off run), and
+`make plots` draws the datasheet's figures from that run. `make layout` draws the core (it needs
 KLayout, and the `klayout` Python module for our own rule measurement), and `make crossings`
 runs the shortest testbenches at the crossings of the ranges. `make schematics` types out the
 two regular cells, `trim` and the divider, again.
@@ -178,7 +199,8 @@ code by the trim testbench, so there is no logic testbench, flow run or planted 
 | `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py`, both sizing rppd through `rppd.py` |
 | `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C) and `rudbiq.spice` (the top, with Ca and Cf) |
 | `benches/` | ngspice testbenches, one per figure group |
-| `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range, and our own LU.b and wide-metal space measurement of the drawn core |
+| `model/` | the real-number model `rudbiq.sv`, its self-checking testbench and the record bench that the scripts drive |
+| `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range, our own LU.b and wide-metal space measurement of the drawn core, the model bench and its fits, the amplitude sweep, the two-tone records and the datasheet plots |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`rudbiq.toml` for the filter, `mcore.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the datasheet with its figures, the design review table, the crossings and the notes on design failures |
