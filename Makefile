@@ -9,7 +9,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-png sim test signoff crossings model-params model-test sweep twotone plots clean
+.PHONY: all netlist layout layout-png sim test signoff crossings model-params model-test sweep twotone plots blockers clean
 
 all: netlist layout
 	signoff sim $(CONFIG) function --corner tt
@@ -83,6 +83,11 @@ twotone:
 # datasheet figures from the folders of the last sign-off run
 plots: doc/sweep.csv
 	$(PYTHON) scripts/plots.py --signoff build/signoff/rudbiq/spec --sweep doc/sweep.csv --out doc
+
+# out-of-band blockers on the transistors, a record too long for CI
+blockers: netlist layout
+	signoff sim signoff/records/rudbiq_records.toml blockers --corner $(MODEL_CORNER) --samples 0 \
+	  --at level=0.1,0.3 --out build/blockers
 
 # shortest testbenches at the crossings of the ranges, once outside CI
 CROSSINGS := slow_hot fast_hot_low fast_mos_slow_passives slow_mos_fast_passives fast_mos_cold

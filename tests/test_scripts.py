@@ -145,3 +145,33 @@ def test_divider_wide_units_equal_the_narrow_unit():
     for size in (divider.BIG_LENGTH, divider.THEVENIN_LENGTH):
         assert abs(size / 5e-9 - round(size / 5e-9)) < 1e-6
     assert 3.9 * divider.BIG_LENGTH < divider.THEVENIN_LENGTH < 4.1 * divider.BIG_LENGTH
+
+
+# blockers record
+
+def blocker_record(product_dbc, other_dbc, other_hz):
+    time = np.arange(0, 2.5e-3, 0.2e-6)
+    probe = 0.05
+    value = 1.0 + probe * np.sin(2 * math.pi * 3e3 * time)
+    value += probe * 10 ** (product_dbc / 20) * np.sin(2 * math.pi * 5e3 * time + 0.4)
+    value += probe * 10 ** (other_dbc / 20) * np.sin(2 * math.pi * other_hz * time)
+    return time, value
+
+
+@pytest.mark.parametrize("product_dbc, other_dbc, other_hz, worst_hz",
+                         [(-40.0, -60.0, 8e3, 5e3), (-60.0, -40.0, 8e3, 8e3), (-60.0, -40.0, 1e3, 1e3)])
+def test_blocker_lines_known_answer(product_dbc, other_dbc, other_hz, worst_hz):
+    import blockers_post
+    time, value = blocker_record(product_dbc, other_dbc, other_hz)
+    found = blockers_post.measure(time, value)
+    assert found["probe_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert found["product_dbc"] == pytest.approx(product_dbc, abs=0.05)
+    assert found["worst_line_dbc"] == pytest.approx(max(product_dbc, other_dbc), abs=0.05)
+    assert found["worst_line_hz"] == worst_hz
+
+
+def test_blockers_post_without_record_fails(tmp_path):
+    result = run_post("blockers_post.py", tmp_path)
+    assert result.returncode != 0
+    (tmp_path / "blockers.txt").write_text(" time v(in) v(out)\n 0 1 1\n 1e-6 x 1\n 2e-6 1 1\n")
+    assert run_post("blockers_post.py", tmp_path).returncode != 0

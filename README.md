@@ -50,17 +50,21 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 ## Results
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone on 2026-12-25 (14 min 39 s on 8 cores), copied from its `spec/table.md`. Every testbench
-that contains mcore simulates the extracted core (capacitance only, from
-`build/layout/mcore.gds`) with the other blocks on their schematics, marked "extracted core"
-in the last column; the sign-off table itself says "on the schematic" for these rows, because
-bias, dda, cdta2 and trim are not drawn. The difference amplifier's and the inductor's own
-testbenches hold schematics only. The worst corner is named in each row; the f0, Q and
-multiplier mismatch rows use five fixed-seed samples at typical, and the offset row 30 samples
-at every corner. The run ended SIGNOFF OPEN: the model's row is not measured yet and the offset
-under mismatch misses its 12 mV sigma budget, and both, with the other parts not built yet,
-are listed in `signoff/pending`. The shortest testbenches were also run at five crossings of the
-ranges on the extracted core (`doc/crossings.md`).
+clone of commit e897063 on 2026-12-25 (20 min 50 s on 8 cores), copied from its
+`spec/table.md`; later commits added only documents and the blocker record, which CI does not
+run. Every testbench that contains mcore
+simulates the extracted core (capacitance only, from `build/layout/mcore.gds`) with the other
+blocks on their schematics, marked "extracted core" in the last column; the sign-off table
+itself says "on the schematic" for these rows, because bias, dda, cdta2 and trim are not drawn.
+The difference amplifier's and the inductor's own testbenches hold schematics only, and the
+model's rows compare the real-number model with the transistors at the same corner. The worst
+corner is named in each row; the f0, Q and multiplier mismatch rows use five fixed-seed samples
+at typical, and the offset row 30 samples at every corner. The run ended SIGNOFF OPEN: the
+offset under mismatch misses its 12 mV sigma budget after three recorded attempts, and it is
+the only item in `signoff/pending`. The three planted faults (the sign of x1b, the z2 finger
+count and a dropped jumper in R_big's layout) were caught. The shortest testbenches were also
+run at five crossings of the ranges on the extracted core (`doc/crossings.md`). The datasheet
+(`doc/datasheet.md`) gives the figures by corner, with their curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -88,8 +92,8 @@ ranges on the extracted core (`doc/crossings.md`).
 | Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 78.487 | deg | fast | 78.487 | 81.141 | met | extracted core |
 | Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.487 | dB | fast | 10.487 | 14.454 | met | extracted core |
 | Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 124.31 | met | extracted core |
-| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured | model |
-| Two-tone SFDR of the model, stretch goal | at least 60 |  | dB |  |  |  | not measured (stretch) | model |
+| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 | 0.72804 | % | fast | 0.55247 | 0.72804 | met | model against extracted core |
+| Two-tone SFDR of the model, stretch goal | at least 60 | 73.413 | dB | slow | 73.413 | 81.929 | met (stretch) | model |
 | THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.946 | dB | slow | -58.022 | -50.946 | met | extracted core |
 | Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7478 | % | tt | 4.6562 | 4.7478 | met | extracted core |
 | Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.273 | uS | slow | 49.273 | 59.264 | met | schematic |
@@ -99,6 +103,8 @@ ranges on the extracted core (`doc/crossings.md`).
 | Drift of OUT over the last 0.2 ms of the start-up run, so that the offset rows read a settled state (transistors) | at least -1000, at most 1000 | 0 | uV | tt | 0 | 0 | met | extracted core |
 | DC of OUT against IN with the reference current 20 % low and high; a wrong p1 balance latches the filter (transistors) | at least -36, at most 36 | -4.3277 | mV | slow iref=8u | -4.3277 | 2.003 | met | extracted core |
 | Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.878 | us | slow iref=8u | 53.264 | 75.878 | met | extracted core |
+| Q of the model at the nominal code, from the block benches alone; a slip in a block that sets Q moves it (model) | at least 0.639, at most 0.781 | 0.71758 |  | fast | 0.71104 | 0.71758 | met | model |
+| The model's 1 %-THD output amplitude at 2 kHz against the transistors' at the same corner (model, transistors) | at most 10 | 1.3715 | % | slow | 0.70456 | 1.3715 | met | model against extracted core |
 | Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 40.709 | dB | slow | 40.709 | 43.386 | met | extracted core |
 
 ## The drawn core
@@ -174,7 +180,8 @@ whole sign-off of the filter and of the drawn core. `make model-test` runs the m
 self-checking testbench in Icarus. `make sweep` and `make twotone` run the model from the
 parameters of the last sign-off run (slow corner; `MODEL_CORNER=tt` for another, or
 `make model-params` and `MODEL_PARAMS=build/model/spec/model/slow` without a sign-off run), and
-`make plots` draws the datasheet's figures from that run. `make layout` draws the core (it needs
+`make plots` draws the datasheet's figures from that run. `make blockers` records two
+out-of-band blockers on the transistors, a run too long for CI. `make layout` draws the core (it needs
 KLayout, and the `klayout` Python module for our own rule measurement), and `make crossings`
 runs the shortest testbenches at the crossings of the ranges. `make schematics` types out the
 two regular cells, `trim` and the divider, again.
@@ -202,5 +209,5 @@ code by the trim testbench, so there is no logic testbench, flow run or planted 
 | `model/` | the real-number model `rudbiq.sv`, its self-checking testbench and the record bench that the scripts drive |
 | `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range, our own LU.b and wide-metal space measurement of the drawn core, the model bench and its fits, the amplitude sweep, the two-tone records and the datasheet plots |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`rudbiq.toml` for the filter, `mcore.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`rudbiq.toml` for the filter, `mcore.toml` for the drawn core), the locked limits and the pending list; `crossings/` and `records/` hold the configurations of runs made once outside CI |
 | `doc/` | the datasheet with its figures, the design review table, the crossings and the notes on design failures |

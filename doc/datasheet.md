@@ -7,10 +7,10 @@ pins trims f0 in 6 % steps without moving Q.
 
 The filter is an active series RLC. IN drives a floating capacitance of 1.2 nF into node N,
 and N is loaded by a synthetic inductor with its series resistance. A difference amplifier
-copies the voltage across that capacitance to OUT. Only 10 pF of it is real at the multiplier:
-a CDTA with its z node unwired works as a current op-amp and, through a 1/100 resistor
-divider, makes the 10 pF capacitor look 100 times larger between IN and N. A 200 pF MIM
-capacitor (Cf) in parallel keeps the filter's own loop stable. A second CDTA with Ra and Ca
+copies the voltage across that capacitance to OUT. Most of it is a capacitance multiplier: a
+CDTA with its z node unwired works as a current op-amp and, through a 1/100 resistor divider,
+makes a 10 pF capacitor look like 1 nF between IN and N. A 200 pF MIM capacitor (Cf) in
+parallel makes up the rest and keeps the filter's own loop stable. A second CDTA with Ra and Ca
 makes the inductor.
 
 ```
@@ -44,7 +44,7 @@ resistors and a mirror, which the trim code leaves alone.
 | OUT | output | Low-pass output. Load up to 5 pF and 100 kOhm, returned to VSS |
 | VCM | output | VDD/3 from an unbuffered divider (67 kOhm source), for gate loads up to 1 pF |
 | IREF | input | 10 uA reference current into the pin |
-| TRIM2..TRIM0 | input | Static CMOS levels. Code 4 is nominal, and f0 scales as 1/(0.81 x 1.06^code) against the design value |
+| TRIM2..TRIM0 | input | Static CMOS levels. Code 4 is nominal, and f0 scales as 0.81 x 1.06^code against the design value |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 ## Operating conditions
@@ -63,7 +63,8 @@ resistors and a mirror, which the trim code leaves alone.
 The preceding stage holds IN at VCM. It must reference the VCM pin with a gate (an op-amp
 input or a source follower) and return its own current to its supply, because VCM is a divider
 with 67 kOhm source resistance and a resistive load on it feeds OUT back into the filter's
-references. In a trim run at typical with 100 kOhm on the VCM pin, Q fell to 0.58.
+references. In a trim run at typical during design, with 100 kOhm on the VCM pin, Q fell to
+0.58.
 
 The next stage reads OUT against VCM. Every reference inside the filter follows VDD/3, so
 supply ripple is rejected in OUT - VCM but not in OUT against VSS, where OUT carries a third
@@ -76,10 +77,11 @@ slow corner needs code 7 and the fast corner code 1.
 ## Characteristics
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff,
-85 C, 3.6 V), unless a row says otherwise. "Extracted core" means the filter on transistors
-with the multiplier core extracted from its layout (capacitance only) and the bias, difference
-amplifier, inductor and trim on their schematics. "Model" means the real-number model below,
+clone of commit e897063 on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
+3.0 V) and fast (ff, 85 C, 3.6 V), unless a row says otherwise. The figures of this page were
+drawn from that run's folders by `make sweep twotone plots`. "Extracted core" means the filter
+on transistors with the multiplier core extracted from its layout (capacitance only) and the
+bias, difference amplifier, inductor and trim on their schematics. "Model" means the real-number model below,
 with its parameters from block simulations at the same corner.
 
 | Parameter | tt | slow | fast | Limit | Source |
@@ -119,6 +121,15 @@ receiver that needs less must take out the DC after the filter.
 The full scale is 1.8 Vpp at 2 kHz at the slow corner. Across the band it is lower, because N
 carries (1 - H) IN, up to 1.27 IN near 13 kHz: a 1.0 Vpp sine at 13 kHz gives -51 dB THD at
 slow. We state full scale as 1.3 Vpp below 5 kHz and 1.0 Vpp across the band.
+
+Out-of-band blockers reach N as they reach IN, because above the passband N follows IN
+(|V(N) / V(IN)| = 1.003 at 150 kHz in the model bench's AC at slow), so the difference
+amplifier's pair 1 and the inductor's V-I stage see them in full. We recorded this once outside
+CI (`make blockers`, slow corner, code 4, extracted core) with a 50 mV probe at 3 kHz and two
+blockers at 150 and 295 kHz, whose third-order product falls at 5 kHz. The product was -77 dBc
+of the probe (7 uV) with 0.1 V peak per blocker, and -40 dBc (0.47 mV) with 0.3 V. It grows
+faster than the cube of the blocker level, so large blockers want a passive pre-filter ahead of
+RUDBIQ.
 
 The multiplier core is the only drawn block. Its bounding box is 0.143 mm2, with DRC clean and
 LVS matched (`signoff run signoff/mcore.toml` in the same CI run). Cf and Ca are 0.133 mm2 and
@@ -214,9 +225,9 @@ compares them with the transistors:
 | Q at code 4, model | 0.714 | 0.711 | 0.718 | 0.639 to 0.781 |
 | Largest f0 difference over the eight codes, model against transistors, % | 0.62 | 0.55 | 0.73 | at most 3 |
 | Largest Q difference over the eight codes, % | 0.24 | 0.36 | 0.20 | |
-| 1 %-THD amplitude, model / transistors, Vpp | 2.04 / 2.06 | 1.86 / 1.84 | 2.18 / 2.20 | within 10 % |
-| Two-tone SFDR, 4 and 5 kHz at 0.2 V peak each, model, dB | 79.5 | 73.4 | 82.4 | at least 60 (stretch) |
-| Output noise 100 Hz to 20 kHz, model / transistors, uVrms | 185 / 177 | 165 / 159 | 197 / 190 | |
+| 1 %-THD amplitude, model / transistors, Vpp | 2.04 / 2.06 | 1.86 / 1.84 | 2.18 / 2.19 | within 10 % |
+| Two-tone SFDR, 4 and 5 kHz at 0.2 V peak each, model, dB | 79.5 | 73.4 | 81.9 | at least 60 (stretch) |
+| Output noise 100 Hz to 20 kHz, model / transistors, uVrms | 185 / 177 | 167 / 159 | 197 / 190 | |
 
 The f0 difference is largest at codes 0 and 7, because the pole pair is fitted at code 4 and its
 Q moves with Ra. Above 100 kHz the model's |Y_N| stays within 1 dB of the transistors up to
@@ -226,7 +237,8 @@ The model leaves some effects out. Its nonlinearity sits at OUT, after the filte
 2 kHz, so it does not see N's swing near 13 kHz, and out-of-band blockers are attenuated before
 they reach it. On the transistors the difference amplifier's pair 1 sees a blocker at both
 inputs (IN and N move together out of band), so the blocker records of `make twotone` are
-optimistic, and the CSV says so. The difference amplifier's common-mode feed-through, which
+optimistic, and the CSV says so. Where the model shows no product at all, the transistor record
+above gives -40 dBc at 0.3 V peak per blocker. The difference amplifier's common-mode feed-through, which
 sets the transistors' response above about 1 MHz, is not modelled. The offset is the nominal
 one, with no mismatch.
 
