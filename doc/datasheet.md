@@ -230,7 +230,7 @@ compares them with the transistors:
 | Output noise 100 Hz to 20 kHz, model / transistors, uVrms | 185 / 177 | 167 / 159 | 197 / 190 | |
 
 The f0 difference is largest at codes 0 and 7, because the pole pair is fitted at code 4 and its
-Q moves with Ra. Above 100 kHz the model's |Y_N| stays within 1 dB of the transistors up to
+Q moves with the code. Above 100 kHz the model's |Y_N| stays within 1 dB of the transistors up to
 1 MHz.
 
 The model leaves some effects out. Its nonlinearity sits at OUT, after the filter, and was fitted at
