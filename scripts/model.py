@@ -1,6 +1,5 @@
 """Model bench: block simulations at the corner, the model's parameters, and the model against the transistors."""
 
-import math
 import os
 import sys
 
