@@ -50,9 +50,9 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 ## Results
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone of commit e897063 on 2026-12-25 (20 min 50 s on 8 cores), copied from its
-`spec/table.md`; later commits added only documents and the blocker record, which CI does not
-run. Every testbench that contains mcore
+clone of commit 8f821b9 on 2026-12-25 (20 min 5 s on 8 cores), copied from its
+`spec/table.md`; the same run of e897063 gave the same table. Later commits changed only
+documents. Every testbench that contains mcore
 simulates the extracted core (capacitance only, from `build/layout/mcore.gds`) with the other
 blocks on their schematics, marked "extracted core" in the last column; the sign-off table
 itself says "on the schematic" for these rows, because bias, dda, cdta2 and trim are not drawn.

@@ -77,7 +77,7 @@ slow corner needs code 7 and the fast corner code 1.
 ## Characteristics
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone of commit e897063 on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
+clone of commit 8f821b9 on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
 3.0 V) and fast (ff, 85 C, 3.6 V), unless a row says otherwise. The figures of this page were
 drawn from that run's folders by `make sweep twotone plots`. "Extracted core" means the filter
 on transistors with the multiplier core extracted from its layout (capacitance only) and the
