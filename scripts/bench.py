@@ -7,9 +7,19 @@ import sys
 from measure import MeasureError
 
 
+def code_levels(code, vdd):
+    """Levels of TRIM0, TRIM1 and TRIM2 for a trim code."""
+    return [vdd if code >> bit & 1 else 0 for bit in range(3)]
+
+
+def code_alters(code, vdd):
+    """Control lines that set the trim sources to a code between analyses."""
+    return [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
+
+
 def fixture(header, netlist, top, vdd, source, code=4):
     """The whole filter behind a 1 kOhm source, loaded by 5 pF and 100 kOhm to VSS."""
-    levels = [vdd if code >> bit & 1 else 0 for bit in range(3)]
+    levels = code_levels(code, vdd)
     return [
         f".include {header}",
         f".include {netlist}",
@@ -31,6 +41,35 @@ def fixture(header, netlist, top, vdd, source, code=4):
         f".nodeset v(xdut.xcore.xmcore.xa.z)={vdd / 2:.4g} v(xdut.xcore.xmcore.p1)={vdd / 3:.4g}"
         f" v(xdut.xcore.xmcore.d)={vdd / 3:.4g}",
         "",
+    ]
+
+
+def noise_deck(header, netlist, top, vdd, title, record):
+    """.noise at OUT of the whole filter, the density written to `record`."""
+    return [title] + fixture(header, netlist, top, vdd, f"Vsrc src 0 dc {vdd / 3} ac 1") + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "noise v(out) vsrc dec 20 10 100k",
+        "setplot noise1",
+        f"wrdata {record} onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+
+
+def sine_deck(header, netlist, top, vdd, title, peak, frequency, stop, record):
+    """A sine at IN of the whole filter, OUT written to `record` up to `stop` seconds."""
+    source = f"Vsrc src 0 dc {vdd / 3} sin({vdd / 3} {peak:.6g} {frequency:g})"
+    return [title] + fixture(header, netlist, top, vdd, source) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out)",
+        f"tran 0.25u {stop * 1e3:g}m 0 0.25u",
+        f"wrdata {record} v(out)",
+        ".endc",
+        ".end",
     ]
 
 

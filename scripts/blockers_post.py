@@ -4,9 +4,12 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bench import run_script  # noqa: E402
-from measure import MeasureError, emit, read_table, tone  # noqa: E402
+from measure import MeasureError, emit, read_table  # noqa: E402
+from model_records import spectrum_lines  # noqa: E402
 
 BASE = 500.0
 PROBE = 3e3
@@ -17,7 +20,8 @@ FLOOR = 1e-15
 
 def lines(time, value):
     """Peak amplitude at each multiple of 500 Hz up to 20 kHz, over the last 2 ms."""
-    return {order * BASE: tone(time, value, BASE, 1, harmonic=order) for order in range(1, int(TOP / BASE) + 1)}
+    count = int(TOP / BASE)
+    return dict(zip(BASE * np.arange(1, count + 1), spectrum_lines(time, value, BASE, count)))
 
 
 def measure(time, value):

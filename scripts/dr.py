@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench import fixture, run_script, simulate  # noqa: E402
+from bench import noise_deck, run_script, simulate, sine_deck  # noqa: E402
 from measure import MeasureError, band_rms, emit, read_table, thd_db, tone  # noqa: E402
 
 FREQUENCY = 2e3
@@ -18,34 +18,14 @@ NOISE_BAND = (100.0, 20e3)
 
 
 def noise_rms(folder, base, vdd):
-    lines = ["RUDBIQ output noise"] + fixture(*base, f"Vsrc src 0 dc {vdd / 3} ac 1") + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "noise v(out) vsrc dec 20 10 100k",
-        "setplot noise1",
-        "wrdata dr_noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
-    ]
-    simulate(folder, "dr_noise", lines)
+    simulate(folder, "dr_noise", noise_deck(*base, "RUDBIQ output noise", "dr_noise.txt"))
     table = read_table(os.path.join(folder, "dr_noise.txt"))
     return band_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
 
 
 def distortion(folder, base, vdd, peak, step):
-    source = f"Vsrc src 0 dc {vdd / 3} sin({vdd / 3} {peak:.6g} {FREQUENCY:g})"
-    lines = [f"RUDBIQ distortion at {peak:.4g} V peak"] + fixture(*base, source) + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(out)",
-        "tran 0.25u 1.5m 0 0.25u",
-        f"wrdata dr_step{step}.txt v(out)",
-        ".endc",
-        ".end",
-    ]
-    simulate(folder, f"dr_step{step}", lines)
+    simulate(folder, f"dr_step{step}", sine_deck(*base, f"RUDBIQ distortion at {peak:.4g} V peak", peak,
+                                                 FREQUENCY, 1.5e-3, f"dr_step{step}.txt"))
     record = read_table(os.path.join(folder, f"dr_step{step}.txt"))
     amplitude = tone(record["time"], record["v(out)"], FREQUENCY, PERIODS)
     return thd_db(record["time"], record["v(out)"], FREQUENCY, PERIODS), amplitude

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench import fixture, run_script, simulate  # noqa: E402
+from bench import code_alters, noise_deck, run_script, simulate, sine_deck  # noqa: E402
 from measure import MeasureError, band_rms, emit, f0_and_q, phasor, read_table, thd_db  # noqa: E402
 import model_fit  # noqa: E402
 import model_records  # noqa: E402
@@ -14,7 +14,7 @@ import model_records  # noqa: E402
 CODES = range(8)
 TONE = 2e3
 PERIODS = 2
-# drive peaks as shares of VCM - V_LOW; the transistors reach 1 % THD at 0.99 to 1.02 of it
+# drive peaks as shares of OUT's DC level over V_LOW; the transistors reach 1 % THD at 0.99 to 1.02 of it
 PEAKS = (0.3, 0.95, 1.01, 1.07)
 # the model's own search, fine near the rail; a large offset can move the 1 % point far down
 MODEL_PEAKS = np.concatenate([np.geomspace(0.05, 0.8, 9), np.linspace(0.82, 1.2, 20)])
@@ -29,10 +29,6 @@ def top_netlist():
 
 def includes(header, netlist):
     return [f".include {header}", f".include {netlist}", f".include {top_netlist()}", ""]
-
-
-def code_levels(code, vdd):
-    return [vdd if code >> bit & 1 else 0 for bit in range(3)]
 
 
 # block simulations
@@ -57,8 +53,7 @@ def filter_deck(header, netlist, vdd):
         "set wr_vecnames",
     ]
     for code in CODES:
-        for bit, level in enumerate(code_levels(code, vdd)):
-            lines.append(f"alter vtrim{bit} dc = {level}")
+        lines += code_alters(code, vdd)
         if code == 4:
             lines += ["op", 'echo "op_in = $&v(in)"', 'echo "op_out = $&v(out)"', 'echo "op_vcm = $&v(vcm)"']
         lines.append("ac dec 50 10 2meg")
@@ -85,8 +80,7 @@ def inductor_deck(header, netlist, vdd):
         "set wr_vecnames",
     ]
     for code in CODES:
-        for bit, level in enumerate(code_levels(code, vdd)):
-            lines.append(f"alter vtrim{bit} dc = {level}")
+        lines += code_alters(code, vdd)
         lines.append("ac dec 40 100 2meg")
         lines.append("let yn = -i(vn)")
         lines.append(f"wrdata model_inductor_code{code}.txt yn")
@@ -129,35 +123,6 @@ def amplifier_deck(header, netlist, vdd, common):
         "set wr_vecnames",
         f"dc vinp -0.3 {vdd:.4g} 0.005",
         "wrdata model_amplifier.txt v(out)",
-        ".endc",
-        ".end",
-    ]
-
-
-def noise_deck(header, netlist, vdd):
-    return ["RUDBIQ model bench, output noise"] + fixture(
-        header, netlist, top_netlist(), vdd, f"Vsrc src 0 dc {vdd / 3} ac 1") + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "noise v(out) vsrc dec 20 10 100k",
-        "setplot noise1",
-        "wrdata model_noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
-    ]
-
-
-def distortion_deck(header, netlist, vdd, peak, index):
-    source = f"Vsrc src 0 dc {vdd / 3} sin({vdd / 3} {peak:.6g} {TONE:g})"
-    return [f"RUDBIQ model bench, {peak:.4g} V peak at 2 kHz"] + fixture(
-        header, netlist, top_netlist(), vdd, source) + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(out)",
-        "tran 0.25u 1.25m 0 0.25u",
-        f"wrdata model_distortion{index}.txt v(out)",
         ".endc",
         ".end",
     ]
@@ -209,10 +174,13 @@ def block_parameters(folder, vdd):
     return parameters
 
 
-def transistor_distortion(folder, base, vdd, headroom):
+def transistor_distortion(folder, header, netlist, vdd, headroom):
     peaks, harmonics, thd = [], [], []
     for index, share in enumerate(PEAKS):
-        simulate(folder, f"model_distortion{index}", distortion_deck(*base, share * headroom, index))
+        peak = share * headroom
+        simulate(folder, f"model_distortion{index}",
+                 sine_deck(header, netlist, top_netlist(), vdd, f"RUDBIQ model bench, {peak:.4g} V peak at 2 kHz",
+                           peak, TONE, 1.25e-3, f"model_distortion{index}.txt"))
         table = read_table(os.path.join(folder, f"model_distortion{index}.txt"))
         time, out = table["time"], table["v(out)"]
         lines = [phasor(time, out, TONE, PERIODS, harmonic=order) for order in range(1, 6)]
@@ -247,11 +215,13 @@ def main():
     simulate(folder, "model_passives", passives_deck(*base))
     common = operating_point(folder)["op_vcm"]
     simulate(folder, "model_amplifier", amplifier_deck(*base, common))
-    simulate(folder, "model_noise", noise_deck(*base))
+    simulate(folder, "model_noise", noise_deck(header, netlist, top_netlist(), vdd, "RUDBIQ model bench, output noise",
+                                               "model_noise.txt"))
 
+    # headroom from OUT's own DC level, so that an offset moves the drive with the rail
     parameters = block_parameters(folder, vdd)
-    headroom = common - parameters["V_LOW"]
-    peaks, harmonics, thd = transistor_distortion(folder, base, vdd, headroom)
+    headroom = operating_point(folder)["op_out"] - parameters["V_LOW"]
+    peaks, harmonics, thd = transistor_distortion(folder, header, netlist, vdd, headroom)
     parameters.update(model_fit.fit_distortion(peaks, harmonics, common, vdd, parameters))
     table = read_table(os.path.join(folder, "model_noise.txt"))
     noise_frequency, noise_density = table["frequency"], table["onoise_spectrum"]

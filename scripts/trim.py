@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench import fixture, run_script, simulate  # noqa: E402
+from bench import code_alters, fixture, run_script, simulate  # noqa: E402
 from measure import best_code, emit, f0_and_q, read_table  # noqa: E402
 
 TARGET_HZ = 10e3
@@ -19,9 +19,7 @@ def deck(header, netlist, top, vdd):
         "set wr_vecnames",
     ]
     for code in CODES:
-        for bit in range(3):
-            level = vdd if code >> bit & 1 else 0
-            lines.append(f"alter vtrim{bit} dc = {level}")
+        lines += code_alters(code, vdd)
         lines.append("ac dec 100 10 100k")
         lines.append(f"wrdata trim_code{code}.txt v(in) v(out)")
     lines += [".endc", ".end"]
