@@ -368,5 +368,6 @@ rows came up while fitting it, each with a note in ``doc/notes/``.
      - Under the z2 fault OUT sits 466 mV low at slow, so the model's THD sweep, which began
        at 0.3 times the headroom, never crossed 1 % and the bench stopped before it printed Q.
      - moderate
-     - The model's sweep starts at 0.05 times the headroom.
+     - The model's sweep starts at 0.05 times the headroom, and the drives of both the
+       transistor transients and the model's sweep are reckoned from OUT's DC level.
      - The ``z2_fingers`` fault at every corner.

@@ -50,9 +50,8 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 ## Results
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone of commit 8f821b9 on 2026-12-25 (20 min 5 s on 8 cores), copied from its
-`spec/table.md`; the same run of e897063 gave the same table. Later commits changed only
-documents. Every testbench that contains mcore
+clone of commit deaef6e on 2026-12-25 (22 min 35 s on 8 cores), copied from its
+`spec/table.md`. Later commits changed only documents. Every testbench that contains mcore
 simulates the extracted core (capacitance only, from `build/layout/mcore.gds`) with the other
 blocks on their schematics, marked "extracted core" in the last column; the sign-off table
 itself says "on the schematic" for these rows, because bias, dda, cdta2 and trim are not drawn.
@@ -92,8 +91,8 @@ run at five crossings of the ranges on the extracted core (`doc/crossings.md`). 
 | Phase margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 45 | 78.487 | deg | fast | 78.487 | 81.141 | met | extracted core |
 | Gain margin of the filter's loop through the difference amplifier's floating-port input (transistors) | at least 10 | 10.487 | dB | fast | 10.487 | 14.454 | met | extracted core |
 | Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 124.31 | met | extracted core |
-| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 | 0.72804 | % | fast | 0.55247 | 0.72804 | met | model against extracted core |
-| Two-tone SFDR of the model, stretch goal | at least 60 | 73.413 | dB | slow | 73.413 | 81.929 | met (stretch) | model |
+| Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 | 0.72804 | % | fast | 0.55249 | 0.72804 | met | model against extracted core |
+| Two-tone SFDR of the model, stretch goal | at least 60 | 73.759 | dB | slow | 73.759 | 81.929 | met (stretch) | model |
 | THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.946 | dB | slow | -58.022 | -50.946 | met | extracted core |
 | Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7478 | % | tt | 4.6562 | 4.7478 | met | extracted core |
 | Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.273 | uS | slow | 49.273 | 59.264 | met | schematic |
@@ -104,7 +103,7 @@ run at five crossings of the ranges on the extracted core (`doc/crossings.md`). 
 | DC of OUT against IN with the reference current 20 % low and high; a wrong p1 balance latches the filter (transistors) | at least -36, at most 36 | -4.3277 | mV | slow iref=8u | -4.3277 | 2.003 | met | extracted core |
 | Start-up time with the reference current 20 % low and high (transistors) | at most 500 | 75.878 | us | slow iref=8u | 53.264 | 75.878 | met | extracted core |
 | Q of the model at the nominal code, from the block benches alone; a slip in a block that sets Q moves it (model) | at least 0.639, at most 0.781 | 0.71758 |  | fast | 0.71104 | 0.71758 | met | model |
-| The model's 1 %-THD output amplitude at 2 kHz against the transistors' at the same corner (model, transistors) | at most 10 | 1.3715 | % | slow | 0.70456 | 1.3715 | met | model against extracted core |
+| The model's 1 %-THD output amplitude at 2 kHz against the transistors' at the same corner (model, transistors) | at most 10 | 1.1548 | % | slow | 0.71959 | 1.1548 | met | model against extracted core |
 | Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 40.709 | dB | slow | 40.709 | 43.386 | met | extracted core |
 
 ## The drawn core

@@ -77,7 +77,7 @@ slow corner needs code 7 and the fast corner code 1.
 ## Characteristics
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone of commit 8f821b9 on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
+clone of commit deaef6e on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
 3.0 V) and fast (ff, 85 C, 3.6 V), unless a row says otherwise. The figures of this page were
 drawn from that run's folders by `make sweep twotone plots`. "Extracted core" means the filter
 on transistors with the multiplier core extracted from its layout (capacitance only) and the
@@ -226,7 +226,7 @@ compares them with the transistors:
 | Largest f0 difference over the eight codes, model against transistors, % | 0.62 | 0.55 | 0.73 | at most 3 |
 | Largest Q difference over the eight codes, % | 0.24 | 0.36 | 0.20 | |
 | 1 %-THD amplitude, model / transistors, Vpp | 2.04 / 2.06 | 1.86 / 1.84 | 2.18 / 2.19 | within 10 % |
-| Two-tone SFDR, 4 and 5 kHz at 0.2 V peak each, model, dB | 79.5 | 73.4 | 81.9 | at least 60 (stretch) |
+| Two-tone SFDR, 4 and 5 kHz at 0.2 V peak each, model, dB | 79.5 | 73.8 | 81.9 | at least 60 (stretch) |
 | Output noise 100 Hz to 20 kHz, model / transistors, uVrms | 185 / 177 | 167 / 159 | 197 / 190 | |
 
 The f0 difference is largest at codes 0 and 7, because the pole pair is fitted at code 4 and its
