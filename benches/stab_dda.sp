@@ -1,36 +1,39 @@
-dda unity-gain loop gain by voltage injection at FBP
-Vdd VDD 0 {vdd}
-I1 VDD ib 10u
+RUDBIQ difference amplifier loop gain, loaded by the whole filter
+.include netlist/rudbiq.spice
 
-* common mode and inputs
-Vcm vcm0 0 {vdd/3}
-Rcm vcm0 vcm 10k
-Rinp vcm inp 1k
-Rinn vcm inn 1k
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vsrc src 0 dc {vdd/3}
+Rsrc src in 1k
 
-X1 inp inn fbp vcm out ib VDD 0 dda
+* rudbiq_core with the DDA's feedback gate FBP taken out of OUT, and its N gate on IN, so that
+* the filter's loop through N stays open (stab_loop measures that one)
+xbias iref vcm ib_dda ib_mcore ib_cdta2 vdd 0 ib_ofs ib_cmp bias
+xdda in in fbp vcm out ib_dda vdd 0 dda
+xmcore out n ib_mcore vdd 0 mcore
+xcdta2 n x n2 rdt rdv vcm ib_cdta2 vdd 0 cdta2
+xtrim x n2 rdt rdv trim0 trim1 trim2 vdd 0 trim
+xca x vdd 0 ca
+xcf n in cf
+Cload out 0 5p
+Rload out 0 100k
 
-* loop break
+* FBP is a gate, so one voltage injection gives the loop gain. OUT drives C into the live p1
+* input of the multiplier, and N carries x1b into Cf, the inductor and the trim network.
 Vinj fbp out dc 0 ac 1
 
-* multiplier input through C, output pin load
-Vp1 p1src 0 {vdd/3}
-Rp1 p1src p1 2k
-Cp1 out p1 10p
-Cout out 0 5p
-Rout out 0 100k
-
-.options method=gear reltol=1e-4
 .control
 save out fbp
 ac dec 40 10 1g
 
-* the amplifier drives OUT from the FBP gate, so T = -v(out)/v(fbp)
 let tloop = -v(out)/v(fbp)
 let mag = db(tloop)
 let ph = 180/pi*cph(tloop)
 
-meas ac ugf_hz when mag=0 fall=1
+meas ac ugf_hz when mag=0 fall=last
 meas ac ph_ugf find ph at=ugf_hz
 let pm_deg = 180 + ph_ugf
 

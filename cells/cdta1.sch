@@ -39,11 +39,14 @@ T {z source reference 12 uA
 12 units, three times MZ1} 2140 230 0 0 0.2 0.2 {}
 T {same drop as RZ1
 3 um wide for matching} 2190 90 0 0 0.2 0.2 {}
-T {4 units of 12u/12u for vbpk} 2500 790 0 0 0.2 0.2 {}
-T {unit degeneration / 4} 2550 930 0 0 0.2 0.2 {}
-T {z cascode diode, narrow
-for MZ1 headroom} 2500 230 0 0 0.2 0.2 {}
-T {tracks RZ1 drop} 2550 90 0 0 0.2 0.2 {}
+T {4 uA from vbt,
+no degeneration
+for headroom} 2440 740 0 0 0.2 0.2 {}
+T {z cascode diode,
+narrow for MZ1
+headroom} 2440 300 0 0 0.2 0.2 {}
+T {tracks
+RZ1 drop} 2440 140 0 0 0.2 0.2 {}
 T {VDD/2 for MT3} 2890 390 0 0 0.2 0.2 {}
 T {high value, gate load only} 2890 630 0 0 0.2 0.2 {}
 T {p1 regulated input} 3000 -150 0 0 0.5 0.5 {}
@@ -51,7 +54,7 @@ T {p1 regulation amplifier} 3160 -70 0 0 0.3 0.3 {}
 T {mirror load} 3100 230 0 1 0.2 0.2 {}
 T {mirror load} 3540 230 0 0 0.2 0.2 {}
 T {matches MP3} 3140 560 0 1 0.2 0.2 {}
-T {tail 10 uA, L of MB0} 3420 790 0 0 0.2 0.2 {}
+T {tail 10 uA, 2 x MB15} 3420 790 0 0 0.2 0.2 {}
 T {gm for 10 MHz loop
 L 1.5u for PSRR} 3460 520 0 0 0.2 0.2 {}
 T {common gate, weak inversion} 4200 590 0 0 0.2 0.2 {}
@@ -70,10 +73,10 @@ T {n1 regulation amplifier} 4520 -70 0 0 0.3 0.3 {}
 T {mirror load} 4460 230 0 1 0.2 0.2 {}
 T {mirror load} 4900 230 0 0 0.2 0.2 {}
 T {matches MN3} 4490 560 0 1 0.2 0.2 {}
-T {tail 2.5 uA, L of MB0} 4780 790 0 0 0.2 0.2 {}
+T {tail 2.5 uA, MB15 / 2} 4780 790 0 0 0.2 0.2 {}
 T {amp pair} 4820 530 0 0 0.2 0.2 {}
-T {mirror diode 1 uA, wide for
-headroom, large for noise} 5360 230 0 1 0.2 0.2 {}
+T {mirror diode 1 uA, W/L 4 keeps
+MN2 saturated, large for noise} 5360 230 0 1 0.2 0.2 {}
 T {0.5 V degeneration} 5440 90 0 1 0.2 0.2 {}
 T {common gate} 5560 590 0 0 0.2 0.2 {}
 T {sink 1 uA
@@ -223,12 +226,8 @@ N 2340 300 2400 300 {lab=vbpk}
 N 2340 240 2340 300 {lab=vbpk}
 N 2340 240 2360 240 {lab=vbpk}
 N 2400 520 2440 520 {lab=vbpk}
-N 1980 800 1980 860 {lab=vbnd}
-N 1980 860 2340 860 {lab=vbnd}
-N 2340 800 2340 860 {lab=vbnd}
-N 2340 800 2360 800 {lab=vbnd}
-N 2400 830 2400 910 {lab=sb13}
-N 2400 970 2400 1080 {lab=VSS}
+N 2340 800 2360 800 {lab=vbt}
+N 2400 830 2400 1080 {lab=VSS}
 N 2740 0 2740 370 {lab=VDD}
 N 2740 430 2740 520 {lab=vzr}
 N 2740 520 2740 610 {lab=vzr}
@@ -248,7 +247,7 @@ N 3320 660 3440 660 {lab=tp}
 N 3440 630 3440 660 {lab=tp}
 N 3320 660 3320 770 {lab=tp}
 N 3320 830 3320 1080 {lab=VSS}
-N 3260 800 3280 800 {lab=IB}
+N 3260 800 3280 800 {lab=vbt}
 N 3440 270 3440 420 {lab=gp}
 N 3440 420 3440 570 {lab=gp}
 N 3060 600 3160 600 {lab=VREF}
@@ -285,7 +284,7 @@ N 4680 660 4800 660 {lab=tn}
 N 4800 630 4800 660 {lab=tn}
 N 4680 660 4680 770 {lab=tn}
 N 4680 830 4680 1080 {lab=VSS}
-N 4620 800 4640 800 {lab=IB}
+N 4620 800 4640 800 {lab=vbt}
 N 4800 270 4800 420 {lab=gn}
 N 4800 420 4800 570 {lab=gn}
 N 4500 600 4520 600 {lab=VREF}
@@ -405,7 +404,8 @@ N 940 0 1300 0 {lab=VDD}
 N 1300 0 1660 0 {lab=VDD}
 N 1660 0 2040 0 {lab=VDD}
 N 2040 0 2400 0 {lab=VDD}
-N 2400 0 2740 0 {lab=VDD}
+N 2400 0 2660 0 {lab=VDD}
+N 2660 0 2740 0 {lab=VDD}
 N 2740 0 3200 0 {lab=VDD}
 N 3200 0 3440 0 {lab=VDD}
 N 3440 0 4560 0 {lab=VDD}
@@ -424,7 +424,8 @@ N 940 1080 1300 1080 {lab=VSS}
 N 1300 1080 1660 1080 {lab=VSS}
 N 1660 1080 2040 1080 {lab=VSS}
 N 2040 1080 2400 1080 {lab=VSS}
-N 2400 1080 2740 1080 {lab=VSS}
+N 2400 1080 2660 1080 {lab=VSS}
+N 2660 1080 2740 1080 {lab=VSS}
 N 2740 1080 3320 1080 {lab=VSS}
 N 3320 1080 4100 1080 {lab=VSS}
 N 4100 1080 4680 1080 {lab=VSS}
@@ -447,7 +448,7 @@ C {sg13g2_pr/rppd.sym} 940 100 0 0 {name=RB6 w=5e-07 l=291.65u model=rppd body=V
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 240 0 0 {name=MB3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RB3 w=5e-07 l=97.04u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 800 0 0 {name=MB4 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1300 940 0 0 {name=RB4 w=5e-07 l=116.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 940 0 0 {name=RB4 w=5e-07 l=170u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 240 0 0 {name=MB7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1660 100 0 0 {name=RB7 w=5e-07 l=97.04u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 1 {name=MB8 l=12u w=60u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -456,8 +457,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2020 800 0 0 {name=MB9 l=12u w=144u ng=12 m=1 mod
 C {sg13g2_pr/rppd.sym} 2040 940 0 0 {name=RB9 w=3e-06 l=524.49u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 240 0 0 {name=MB10 l=12u w=144u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2040 100 0 0 {name=RB10 w=3e-06 l=476.78u model=rppd body=VDD spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 800 0 0 {name=MB13 l=12u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2400 940 0 0 {name=RB13 w=5e-07 l=267.32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 800 0 0 {name=MB13 l=2u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 240 0 0 {name=MB14 l=4u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=RB14 w=5e-07 l=243u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2740 400 0 0 {name=RB11 w=5e-07 l=169.01u model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -466,7 +466,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3220 240 0 1 {name=MP5 l=2u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 3420 240 0 0 {name=MP6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3180 600 0 0 {name=MP4 l=1.5u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 600 0 1 {name=MP3 l=1.5u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 800 0 0 {name=MP7 l=12u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 800 0 0 {name=MP7 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 600 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 800 0 0 {name=MP1 l=12u w=60u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4100 940 0 0 {name=RP1 w=3e-06 l=1259.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -477,9 +477,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4580 240 0 1 {name=MN5 l=2u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 4780 240 0 0 {name=MN6 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4540 600 0 0 {name=MN4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4820 600 0 1 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4660 800 0 0 {name=MN7 l=12u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4660 800 0 0 {name=MN7 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5460 100 0 0 {name=RN3 w=5e-07 l=972.8u model=rppd body=VDD spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5480 240 0 1 {name=MN8 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5480 240 0 1 {name=MN8 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5440 600 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5440 800 0 0 {name=MN1 l=12u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5460 940 0 0 {name=RN1 w=5e-07 l=1070.11u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -487,7 +487,7 @@ C {sg13g2_pr/rppd.sym} 4960 490 0 0 {name=RN2 w=5e-07 l=58.11u model=rppd body=V
 C {sg13g2_pr/cap_cmim.sym} 4960 590 0 0 {name=CN1 w=3.16e-05 l=3.16e-05 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5160 700 1 0 {name=RN5 w=5e-07 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 5780 100 0 0 {name=RN4 w=5e-07 l=972.8u model=rppd body=VDD spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5760 240 0 0 {name=MN9 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5760 240 0 0 {name=MN9 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5800 380 0 1 {name=MN10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6180 100 0 0 {name=RZ1 w=3e-06 l=1430.86u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6160 240 0 0 {name=MZ1 l=12u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -515,7 +515,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 8840 240 0 0 {name=MR1 l=4u w=64u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 8840 380 0 0 {name=MR2 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8840 600 0 0 {name=MR4 l=1u w=9.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8840 800 0 0 {name=MR5 l=12u w=76.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9320 600 0 1 {name=MR6 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9320 600 0 1 {name=MR6 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 9320 800 0 1 {name=MR3 l=12u w=38.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {ipin.sym} 4240 700 0 1 {name=p1 lab=P}
 C {ipin.sym} 5860 700 0 1 {name=p2 lab=N}
@@ -553,7 +553,6 @@ C {lab_pin.sym} 2400 800 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 2400 240 0 1 {name=l26 lab=VDD}
 C {lab_wire.sym} 2400 200 0 0 {name=l27 lab=sb14}
 C {lab_pin.sym} 2440 520 0 1 {name=l28 lab=vbpk}
-C {lab_wire.sym} 2400 900 0 0 {name=l29 lab=sb13}
 C {lab_pin.sym} 2700 520 0 0 {name=l30 lab=vzr}
 C {lab_pin.sym} 3200 240 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 3440 240 0 1 {name=l32 lab=VDD}
@@ -562,7 +561,7 @@ C {lab_pin.sym} 3440 600 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 3320 800 0 1 {name=l35 lab=VSS}
 C {lab_wire.sym} 3200 460 0 0 {name=l36 lab=dp}
 C {lab_wire.sym} 3280 660 0 0 {name=l37 lab=tp}
-C {lab_pin.sym} 3260 800 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 3260 800 0 0 {name=l38 lab=vbt}
 C {lab_pin.sym} 4100 600 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 4100 800 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 4100 500 0 1 {name=l41 lab=z}
@@ -580,7 +579,7 @@ C {lab_pin.sym} 4800 600 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 4680 800 0 1 {name=l53 lab=VSS}
 C {lab_wire.sym} 4560 460 0 0 {name=l54 lab=dn}
 C {lab_wire.sym} 4640 660 0 0 {name=l55 lab=tn}
-C {lab_pin.sym} 4620 800 0 0 {name=l56 lab=IB}
+C {lab_pin.sym} 4620 800 0 0 {name=l56 lab=vbt}
 C {lab_pin.sym} 4500 600 0 0 {name=l57 lab=VREF}
 C {lab_pin.sym} 5460 240 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 5460 600 0 1 {name=l59 lab=VSS}
@@ -650,3 +649,23 @@ C {lab_pin.sym} 8800 600 0 0 {name=l122 lab=vbnc}
 C {lab_pin.sym} 9300 600 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 9360 600 0 1 {name=l124 lab=vbnc}
 C {lab_wire.sym} 9300 700 0 0 {name=l125 lab=rt}
+N 2660 0 2660 70 {lab=VDD}
+N 2660 130 2660 210 {lab=sb16}
+N 2660 270 2660 700 {lab=vbt}
+N 2660 700 2660 770 {lab=vbt}
+N 2600 700 2660 700 {lab=vbt}
+N 2600 700 2600 800 {lab=vbt}
+N 2600 800 2620 800 {lab=vbt}
+N 2660 830 2660 1080 {lab=VSS}
+C {sg13g2_pr/rppd.sym} 2660 100 0 0 {name=RB16 w=5e-07 l=97.04u model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 240 0 0 {name=MB16 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 800 0 0 {name=MB15 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 240 0 0 {name=l200 lab=pref}
+C {lab_pin.sym} 2660 240 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 2660 800 0 1 {name=l202 lab=VSS}
+C {lab_wire.sym} 2660 500 0 0 {name=l203 lab=vbt}
+C {lab_wire.sym} 2660 180 0 0 {name=l204 lab=sb16}
+T {5 uA copy of MB3} 2680 300 0 0 0.2 0.2 {}
+T {tail diode, W/L 20 at 5 uA
+keeps the tails' Vdsat near 0.1 V cold} 2680 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2340 800 0 0 {name=l205 lab=vbt}

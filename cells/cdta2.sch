@@ -513,8 +513,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3140 680 0 0 {name=MP7 l=24u w=4u ng=2 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 540 0 0 {name=MP11 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 3160 610 0 0 {name=l18 sig_type=std_logic lab=D7}
 C {lab_pin.sym} 3100 540 0 0 {name=l19 lab=TP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3180 230 0 1 {name=MP8 l=12u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 230 0 0 {name=MP9 l=12u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 230 0 1 {name=MP8 l=6u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 230 0 0 {name=MP9 l=6u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3180 370 0 1 {name=MP12 l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 370 0 0 {name=MP13 l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 3160 490 0 0 {name=l20 sig_type=std_logic lab=DM}

@@ -10,7 +10,7 @@ xcore IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N N OUT rudbiq_core
 .subckt rudbiq_core IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N NMUL OUTMUL
 
 * bias and VCM
-xbias IREF VCM ib_dda ib_mcore ib_cdta2 VDD VSS bias
+xbias IREF VCM ib_dda ib_mcore ib_cdta2 VDD VSS ib_ofs ib_cmp bias
 
 * OUT - VCM = IN - N
 xdda IN N OUT VCM OUT ib_dda VDD VSS dda
