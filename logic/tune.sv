@@ -25,10 +25,12 @@ module tune (
     output logic       done
 );
 
+    // Gray order, so that every step of the wave changes one select bit and a skew between
+    // the bits never passes through the signal input
     localparam logic [1:0] SIGNAL = 2'd0;
     localparam logic [1:0] PLUS = 2'd1;
-    localparam logic [1:0] MIDDLE = 2'd2;
-    localparam logic [1:0] MINUS = 2'd3;
+    localparam logic [1:0] MIDDLE = 2'd3;
+    localparam logic [1:0] MINUS = 2'd2;
     localparam logic [2:0] TRIM_RESET = 3'd4;
 
     typedef enum logic [2:0] {
@@ -74,10 +76,11 @@ module tune (
         end
     end
 
-    assign start = cal_sync && !cal_last && stage == IDLE;
+    // a ratio of zero would make 512-cycle phases, so such a request is refused
+    assign start = cal_sync && !cal_last && stage == IDLE && ratio != 9'd0;
 
     // sequencer state
-    logic [8:0] cycle, cycle_next;
+    logic [8:0] cycle, cycle_next, period_ratio;
     logic [3:0] phase, phase_next;
     logic [1:0] slot, slot_next;
     stage_t stage_next;
@@ -88,7 +91,7 @@ module tune (
     logic dec_i_held, dec_q_held;
     logic last_cycle, last_phase, period_end, finish;
 
-    assign last_cycle = cycle >= ratio - 9'd1;
+    assign last_cycle = cycle >= period_ratio - 9'd1;
     assign last_phase = phase == 4'd11;
     assign period_end = last_cycle && last_phase;
 
@@ -223,6 +226,7 @@ module tune (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             stage <= IDLE;
+            period_ratio <= 9'd1;
             cycle <= '0;
             phase <= '0;
             slot <= '0;
@@ -244,6 +248,10 @@ module tune (
             mode <= 1'b0;
             done <= 1'b0;
         end else if (running) begin
+            // ratio is taken once a calibration, at its start
+            if (start)
+                period_ratio <= ratio;
+
             stage <= stage_next;
             cycle <= cycle_next;
             phase <= phase_next;

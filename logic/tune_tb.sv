@@ -69,7 +69,7 @@ module tune_tb;
     function automatic real level(input logic [1:0] select);
         case (select)
             2'd1: return AMPLITUDE;
-            2'd3: return -AMPLITUDE;
+            2'd2: return -AMPLITUDE;
             default: return 0.0;
         endcase
     endfunction
@@ -447,6 +447,15 @@ module tune_tb;
             check($sformatf("a calibration after %s completes", name),
                   finished && trim == expected_code());
         end
+
+        // a ratio of zero is refused, and done stays as the last calibration left it
+        ratio = 9'd0;
+        cal = 0;
+        cycles(4);
+        cal = 1;
+        cycles(200);
+        check("a cal edge with ratio 0 starts nothing", enable === 1'b0 && done === 1'b1);
+        cal = 0;
 
         $display("failures = %0d", failures);
         if (failures != 0)

@@ -16,7 +16,7 @@ rising at the start of phase 0:
 
 | Phase | 0 | 1 to 4 | 5, 6 | 7 to 10 | 11 |
 |---|---|---|---|---|---|
-| `sel_i` | 2 (0) | 1 (+a) | 2 (0) | 3 (-a) | 2 (0) |
+| `sel_i` | 3 (0) | 1 (+a) | 3 (0) | 2 (-a) | 3 (0) |
 
 The detector therefore stores OUT when `sample` falls at the start of phase 9 (3T/4) and
 compares at the start of phase 3 of the next period (T/4). See
@@ -26,7 +26,7 @@ compares at the start of phase 3 of the next period (T/4). See
 |---|---|---|
 | 0 | settle after `enable` rises | `sel_i` runs the wave, `sel_q` = 0, `mode` = 0, `trim` held |
 | 1 to 9 | three f0 steps of three periods | a trial code from the start of the first period, `sample` high in phase 8 of the second, `strobe` high in phase 3 of the third |
-| 10 | settle on the ladder middle tap | `sel_i` = `sel_q` = 2, `mode` = 1, `trim` at its final code |
+| 10 | settle on the ladder middle tap | `sel_i` = `sel_q` = 3, `mode` = 1, `trim` at its final code |
 | 11 to 22 | six offset bits of two periods | a trial code from the start of the first period, `sample` high in phase 8 and `strobe` high in phase 10 of the second |
 | 23 | done | `sel` = 0, `enable` = `mode` = 0, `trim` and `ofs` held, `done` = 1 |
 
@@ -35,6 +35,12 @@ valid for the last cycle of the `strobe` pulse. The f0 step keeps the lower half
 is 0 (f0 of the trial code below the reference), so the result is the lowest code whose f0 lies
 above the reference, or 7. The offset step keeps a bit when the decision is 1. A calibration
 takes 23 periods plus two or three cycles for the `cal` synchroniser, 2.357 ms at 26 MHz.
+
+`ratio` is taken once, at the `cal` edge, so a change during a calibration waits for the next
+one. A `cal` edge with `ratio` at zero is refused, because its phases would be 512 cycles long.
+The f0 search tests code 3 first, then 1 or 5, then an even code, because it looks for the
+lowest code above the reference. A standard SAR that tests 4 first would find the highest code
+below it instead.
 
 ## Ports
 
@@ -48,7 +54,7 @@ takes 23 periods plus two or three cycles for the `cal` synchroniser, 2.357 ms a
 | `dec_i`, `dec_q` | in | 1 each | | comparator decisions |
 | `trim` | out | 3 | 4 | trim code of both channels |
 | `ofs_i`, `ofs_q` | out | 6 each | 0 | offset DAC codes, two's complement |
-| `sel_i`, `sel_q` | out | 2 each | 0 | input select: 0 signal, 1 ladder +a, 2 ladder middle, 3 ladder -a |
+| `sel_i`, `sel_q` | out | 2 each | 0 | input select in Gray order: 0 signal, 1 ladder +a, 3 ladder middle, 2 ladder -a |
 | `sample` | out | 1 | 0 | comparator sampling phase, its falling edge is the sampling instant |
 | `strobe` | out | 1 | 0 | comparator latch, its rising edge is the decision instant |
 | `enable` | out | 1 | 0 | ladder and comparators on |
