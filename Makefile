@@ -2,16 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias dda cdta1 cdta2 trim
+LEAVES := bias dda cdta1 cdta2 trim calfe ladder cmp levelup leveldown dvddgood
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/mcore.spice
 CONFIG := signoff/rudbiq.toml
 BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-png sim test signoff crossings model-params model-test sweep twotone plots blockers clean
+.PHONY: all netlist layout layout-png logic sim test signoff crossings model-params model-test sweep twotone plots blockers clean
 
-all: netlist layout
+all: netlist layout logic
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS)
@@ -51,13 +51,17 @@ build/layout/mcore.gds: $(LAYOUT_SCRIPTS)
 layout-png: build/layout/mcore.gds layout/png.py
 	$(KLAYOUT) -rd gds=$< -rd out=doc/mcore_layout.png -r layout/png.py
 
-sim: netlist layout
+# the calibration logic's image for ngspice's d_cosim
+logic:
+	$(MAKE) -C logic cosim
+
+sim: netlist layout logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout logic
 	signoff run $(CONFIG)
 	signoff run signoff/mcore.toml
 

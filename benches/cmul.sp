@@ -8,7 +8,8 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 Vsrc src 0 dc {vdd/3} ac 1
 Rsrc src in 1k
-xdut in out vcm iref trim0 trim1 trim2 vdd 0 n nmul out rudbiq_core
+xdut in out vcm iref trim0 trim1 trim2 vdd 0 n nmul out vcm vcm vcm 0 0 0 0 0 0 0 0 ina ibcmp
++ rudbiq_core
 * ammeter in the multiplier's branch, positive for current out of x1b into N
 Vx1b nmul n 0
 Cload out 0 5p

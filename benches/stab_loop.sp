@@ -8,7 +8,8 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 Vsrc src 0 dc {vdd/3}
 Rsrc src in 1k
-xdut in out vcm iref trim0 trim1 trim2 vdd 0 n n outmul rudbiq_core
+xdut in out vcm iref trim0 trim1 trim2 vdd 0 n n outmul vcm vcm vcm 0 0 0 0 0 0 0 0 ina ibcmp
++ rudbiq_core
 Cload out 0 5p
 Rload out 0 100k
 

@@ -1,19 +1,26 @@
 * RUDBIQ 10 kHz low-pass biquad, top level
 
 .subckt rudbiq IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS
-xcore IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N N OUT rudbiq_core
+xcore IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N N OUT VCM VCM VCM VSS VSS VSS VSS VSS VSS VSS VSS
++ INA IBCMP rudbiq_core
 .ends rudbiq
 
-* The multiplier's two connections are brought out apart from N and OUT, so that benches
-* can put an ammeter in the x1b branch (NMUL) or break the filter loop where OUT drives C
-* (OUTMUL). The product ties them together in rudbiq above.
+* One channel of the pair, with its calibration front end at the input. The multiplier's two
+* connections are brought out apart from N and OUT, so that benches can put an ammeter in the
+* x1b branch (NMUL) or break the filter loop where OUT drives C (OUTMUL). The product ties
+* them together, and the plain filter above holds the calibration controls low, which is the
+* receiving state (S_sig on, offset DAC at zero).
 .subckt rudbiq_core IN OUT VCM IREF TRIM0 TRIM1 TRIM2 VDD VSS N NMUL OUTMUL
++ LADP LAD0 LADN SEL0 SEL1 OFS0 OFS1 OFS2 OFS3 OFS4 OFS5 INA IBCMP
 
 * bias and VCM
-xbias IREF VCM ib_dda ib_mcore ib_cdta2 VDD VSS ib_ofs ib_cmp bias
+xbias IREF VCM ib_dda ib_mcore ib_cdta2 VDD VSS ib_ofs IBCMP bias
 
-* OUT - VCM = IN - N
-xdda IN N OUT VCM OUT ib_dda VDD VSS dda
+* S_sig, ladder switches, offset DAC into N
+xcalfe IN INA N LADP LAD0 LADN SEL0 SEL1 OFS0 OFS1 OFS2 OFS3 OFS4 OFS5 ib_ofs VDD VSS calfe
+
+* OUT - VCM = INA - N
+xdda INA N OUT VCM OUT ib_dda VDD VSS dda
 
 * 100 C from OUT, x1b into N
 xmcore OUTMUL NMUL ib_mcore VDD VSS mcore
@@ -24,7 +31,7 @@ xtrim X N2 RDT RDV TRIM0 TRIM1 TRIM2 VDD VSS trim
 
 * Ca and Cf
 xca X VDD VSS ca
-xcf N IN cf
+xcf N INA cf
 
 .ends rudbiq_core
 

@@ -9,7 +9,7 @@ from bench import noise_deck, run_script, simulate, sine_deck  # noqa: E402
 from measure import MeasureError, band_rms, emit, read_table, thd_db, tone  # noqa: E402
 
 FREQUENCY = 2e3
-PERIODS = 2
+WINDOW_S = 1e-3
 LIMIT_DB = -40.0
 LOWEST_PEAK = 0.05
 HIGHEST_PEAK = 1.6
@@ -23,12 +23,14 @@ def noise_rms(folder, base, vdd):
     return band_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
 
 
-def distortion(folder, base, vdd, peak, step):
+def distortion(folder, base, vdd, peak, step, frequency=FREQUENCY):
+    """THD and output peak of one sine, over the whole periods of the last millisecond."""
+    periods = round(frequency * WINDOW_S)
     simulate(folder, f"dr_step{step}", sine_deck(*base, f"RUDBIQ distortion at {peak:.4g} V peak", peak,
-                                                 FREQUENCY, 1.5e-3, f"dr_step{step}.txt"))
+                                                 frequency, 1.5e-3, f"dr_step{step}.txt"))
     record = read_table(os.path.join(folder, f"dr_step{step}.txt"))
-    amplitude = tone(record["time"], record["v(out)"], FREQUENCY, PERIODS)
-    return thd_db(record["time"], record["v(out)"], FREQUENCY, PERIODS), amplitude
+    amplitude = tone(record["time"], record["v(out)"], frequency, periods)
+    return thd_db(record["time"], record["v(out)"], frequency, periods), amplitude
 
 
 def search(measure):
@@ -50,13 +52,13 @@ def search(measure):
     return math.exp(math.log(below[1]) + share * (math.log(above[1]) - math.log(below[1])))
 
 
-def main():
+def main(frequency=FREQUENCY):
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     base = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath("netlist/rudbiq.spice"), vdd)
 
     noise = noise_rms(folder, base, vdd)
-    peak = search(lambda drive, step: distortion(folder, base, vdd, drive, step))
+    peak = search(lambda drive, step: distortion(folder, base, vdd, drive, step, frequency))
     emit("noise_uvrms", noise * 1e6)
     emit("full_scale_vpp", 2 * peak)
     emit("dr_db", 20 * math.log10(peak / math.sqrt(2) / noise))
@@ -64,4 +66,5 @@ def main():
 
 
 if __name__ == "__main__":
-    run_script("dr", main)
+    # an optional argument moves the sine from 2 kHz, for the records outside CI
+    run_script("dr", main, *(float(argument) for argument in sys.argv[1:2]))

@@ -61,13 +61,17 @@ def devices(subckts, instance, path, nets, cells):
     words = [token for token in instance if "=" not in token]
     name, connections, model = words[0], words[1:-1], words[-1]
     here = f"{path}.{name}" if path else name
+
+    def outer(net):
+        return nets.get(net, f"{path}.{net}" if path else net)
+
     if model in MOS_MODELS:
-        terminals = dict(zip("dgsb", (nets.get(net, f"{path}.{net}") for net in connections)))
+        terminals = dict(zip("dgsb", (outer(net) for net in connections)))
         return [(here, model, terminals, cells)]
     if model not in subckts:
         return []
     ports, body = subckts[model]
-    inner = {port: nets.get(net, f"{path}.{net}") for port, net in zip(ports, connections)}
+    inner = {port: outer(net) for port, net in zip(ports, connections)}
     found = []
     for line in body:
         found += devices(subckts, line, here, inner, cells + (model,))

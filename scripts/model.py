@@ -43,7 +43,8 @@ def filter_deck(header, netlist, vdd):
         "Vtrim0 trim0 0 0",
         f"Vsrc src 0 dc {vdd / 3} ac 1",
         "Rsrc src in 1k",
-        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 n nmul out rudbiq_core",
+        "xdut in out vcm iref trim0 trim1 trim2 vdd 0 n nmul out vcm vcm vcm 0 0 0 0 0 0 0 0 ina ibcmp"
+        " rudbiq_core",
         "Vx1b nmul n 0",
         "Cload out 0 5p",
         "Rload out 0 100k",
