@@ -371,3 +371,189 @@ rows came up while fitting it, each with a note in ``doc/notes/``.
      - The model's sweep starts at 0.05 times the headroom, and the drives of both the
        transistor transients and the model's sweep are reckoned from OUT's DC level.
      - The ``z2_fingers`` fault at every corner.
+
+Third review: repairs of the filter
+-----------------------------------
+
+Two fresh reviewers read the landed filter, one its circuits and benches and one its drawn
+core, and ran an operating point, the core's sign-off and KLayout queries. The rows below are
+their findings that this stage repaired, in the project's words. Figures name the run that
+made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At slow (ss, 3.0 V, -40 C, 10 uA) cdta1's vbpk unit MB13 had 58 mV of Vds against
+       180 mV of Vdsat, the p1 and n1 regulation tails MP7 and MN7 187 and 206 mV against
+       260 mV, and cdta2's p2 copies MP8 and MP9 537 against 555 mV, though the sheets call
+       them saturated.
+     - serious
+     - A tail bias line vbt from a W/L 20 diode; MB13 short and undegenerated on it; MP7 and
+       MN7 on vbt; the n1 mirror and vbnc units shorter; MP8 and MP9 at four times the W/L
+       (``doc/notes/cdta1-bias-headroom.md``, ``doc/notes/cdta2-p2-copies-headroom.md``).
+       The headroom bench reads 81.6 mV at slow, 171.5 mV at tt and 119.9 mV at fast, and
+       53.2 mV at slow with 12 uA (schematic of the core, ``signoff sim ... headroom``).
+     - ``headroom`` at every corner, ``headroom_iref`` at 8 and 12 uA.
+   * - D2
+     - The dynamic-range row takes the 1 %-THD amplitude at 2 kHz, while the datasheet gave
+       full scale as 1.3 Vpp below 5 kHz and 1.0 Vpp across the band from the plan; DR and
+       THD had not run hot at 3.0 V.
+     - moderate
+     - The datasheet states the measured full scale and DR at 2 kHz and at 13 kHz; ``dr``
+       and ``thd`` ran once at the crossings, slow and hot at 3.0 V among them.
+     - ``dr`` in CI, ``dr_13k`` in ``signoff/records/``, ``doc/crossings.md``.
+   * - D3
+     - ``stab_dda`` loaded the DDA with an ideal 2 kOhm and 10 pF to an ideal VCM, not with
+       the core and N behind Cf.
+     - moderate
+     - The bench breaks the DDA's feedback inside the real filter, with mcore and Cf in
+       place.
+     - ``stab_dda`` at every corner.
+   * - D4
+     - Start-up ramped IREF with VDD; a reference arriving late or a slow supply ramp never
+       ran, though z has a latched state.
+     - serious
+     - Start-up variants through ``at``: IREF 200 us after VDD, and a 1 ms VDD ramp.
+     - ``startup_order``, ``startup_order_offset``, ``startup_order_settled``.
+   * - L1
+     - The p1 mirror family's degeneration resistors lay side by side with centroids spread
+       over 207 um and RN1 228 um away, so a gradient of 1 %/mm left about 12 mV at OUT.
+     - serious
+     - The family's resistors redrawn in ``layout/cdta1.py`` as interleaved segments of equal
+       length with identical joins, RN1, RN3 and RN4 in the same band, a dummy at each end.
+     - The offset rows on the extracted core; the mcore configuration.
+   * - L2
+     - RT3's halves were joined by 22.6 Ohm of Metal2 and RT4's by 1.2 Ohm, on 3.3 kOhm: a
+       0.65 % error, about 7 mV at OUT, which capacitance-only extraction cannot show.
+     - moderate
+     - RT3 and RT4 joined alike.
+     - The offset rows; the drawn core in ``layout/cdta1.py``.
+
+The I/Q pair
+------------
+
+The plan of the pair with its calibration was reviewed before any of it was drawn, by one
+reviewer with only the specification and the plan. Its four findings were fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ngspice stops at every clock edge, so a calibration clocked at 26 MHz would take 0.4
+       to 1 million steps, 29 to 83 minutes a corner, against a 30-minute CI.
+     - serious
+     - The reference period is 12·m clock cycles with m a register input, and the ngspice
+       run clocks tune at 12·f_ref with m = 1. The Icarus testbench covers 26 MHz.
+       Even so the first run was far slower than the plan's few minutes (P8 below).
+     - The CI wall time stated in the README.
+   * - C2
+     - With VDD up and DVDD at 0 V both inputs of every up-shifter sit below the hv NMOS
+       threshold, so each control line keeps its power-up state: S_sig may be open, the DAC
+       at -32 and the code at 0.
+     - serious
+     - A DVDD-good detector on VDD (``dvddgood``) forces every shifter output to the
+       receiving state, and feeds the logic's reset as ``power_ok``.
+     - ``supply_order_early``, ``supply_order_late``, ``supply_order_lost`` and their offset
+       rows; ``dvdd_good_rise``, ``dvdd_good_fall``, ``shift_receiving``.
+   * - C3
+     - Channel Q can end 4.9 % low: quantisation, the wave's 5th and 7th harmonics, the
+       comparator's delay and 1 deg of I/Q phase mismatch all pull the same way.
+     - serious
+     - Threshold raised by the harmonic bias (f_ref = 9.76 kHz), compare-path delay under
+       100 ns at slow, both channels' tuned f0 judged.
+     - ``cal_f0_i``, ``cal_f0_q``, ``cmp_delay``, ``iq_match_phase``.
+   * - C4
+     - With the clock stopped after done, a later cal edge would never be seen.
+     - moderate
+     - Only the divider, sequencer and SARs stop after done; the request synchroniser
+       stays clocked.
+     - cal, done, cal, done in ``logic/tune_tb.sv``.
+
+Building the pair changed the plan in a few places: the logic has two more ports, ``mode``
+(the comparator stores INA in the offset loop) and ``power_ok``; the bias block has two more
+outputs, IB4 for the offset DAC and IB5 for the comparator; the pair has one VCM pin that both
+channels' dividers drive, and one reference input a channel (IREFI, IREFQ); every logic output
+is a standard-cell buffer on DVDD; the select lines run in Gray order; and the wave starts half
+a step earlier than the plan drew it (``doc/notes/tune-reference-phase.md``). The changed plan
+was reviewed by one fresh reviewer with only the specification and the new plan, by hand.
+Its findings, and the cases that came up while building the pair:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At slow the DVDD-good detector releases at a DVDD where the up-shifters may not yet
+       switch cleanly (0.86 to 0.95 V).
+     - moderate
+     - None yet; the shifters' own switching point against the detector's release is for
+       the corners of the pair.
+     - ``dvdd_good_rise`` at every corner; open.
+   * - P2
+     - Channel Q's f0 error, with channel I's code and the I/Q mismatch added, reaches
+       -4.4 % in the worst hand case.
+     - serious
+     - None yet; judged under mismatch with the corners of the pair.
+     - ``cal_f0_q``; open.
+   * - P3
+     - The f0 SAR's order of trial codes was not tested against a filter whose f0 moves
+       with the code.
+     - moderate
+     - The Icarus testbench runs behavioural channels over an f0 sweep and checks the
+       nearest code at every point.
+     - ``logic/tune_tb.sv``.
+   * - P4
+     - A ratio of zero makes 512-cycle phases.
+     - minor
+     - A cal edge with ratio zero is refused, and ratio is taken at the cal edge.
+     - ``logic/tune_tb.sv``.
+   * - P5
+     - With two select bits switching at once, a skew between them passes through the signal
+       input for a moment.
+     - moderate
+     - Gray order, one bit a step (``doc/notes/calfe-select-order.md`` for the decoder).
+     - ``calfe`` bench, each switch's resistance by its code.
+   * - P6
+     - The DAC and comparator mirrors run in weak inversion, where mismatch is largest.
+     - moderate
+     - None yet; for the pair under mismatch.
+     - ``cal_offset_i``, ``cal_offset_q`` under mismatch; open.
+   * - P7
+     - The comparator's auto-zero loop may ring or oscillate.
+     - moderate
+     - Phase margin measured with the loop closed; the isolation stage got its own
+       reference (``doc/notes/cmp-vref-oscillation.md``).
+     - ``cmp_stab``.
+   * - P8
+     - With XSPICE devices in a deck ngspice cuts trtol from 7 to 1. The first calibration
+       run on the extracted core took 8 min 41 s for 0.3 ms of simulated time, so a whole
+       calibration would have taken over an hour a corner, against the plan's few minutes.
+     - serious
+     - The pair's transient decks set ``xtrtol=7``, the default that every analog bench runs
+       with, use KLU (they have no .noise) and a 2 us largest step; the clock is unchanged.
+     - The wall time of ``calibrate``, ``supply_late`` and ``supply_lost``.
+   * - P9
+     - The plan took the ladder and switches as harmless because at f0 the input admittance
+       is real. Above the band the channel's input shows a negative conductance, and both
+       channels on the 13 kOhm middle tap oscillated at 7.4 MHz in the offset loop.
+     - serious
+     - 10 pF of MIM on each tap (``doc/notes/ladder-tap-oscillation.md``).
+     - ``calibrate``; a two-channel transient on the middle tap at tt, slow and fast.

@@ -14,10 +14,13 @@ DRAWN = "mcore"
 SETTLE_S = 300e-6
 
 # Devices that leave saturation on purpose: the trim cell's switches and decoder, and the
-# comparator's bias copy, which has no load while the channel receives. Every other MOS of the
-# filter is a source, a mirror, a cascode or a pair and must keep its margin.
+# comparator's bias copy, which has no load while the channel receives. In calfe only the DAC's
+# reference (MNB, MNF, MPB) conducts as a source at the receiving code 0; its switches and gates
+# are switches, and its unit sources are off, their compliance judged by the calfe bench. Every
+# other MOS of the filter is a source, a mirror, a cascode or a pair and must keep its margin.
 TRIODE_CELLS = ("trim",)
 IDLE_DEVICES = ("bias MP6", "bias MPC5")
+SOURCES_ONLY = {"calfe": ("MNB", "MNF", "MPB")}
 
 
 def parse_value(text):
@@ -118,6 +121,15 @@ def deck(header, netlist, top, vdd, iref, found):
     return lines
 
 
+def judged(device):
+    """Whether a device is a source, mirror, cascode or pair that must keep its margin."""
+    cells = device[3]
+    if set(cells) & set(TRIODE_CELLS) or label(device) in IDLE_DEVICES:
+        return False
+    cell, name = label(device).split(" ", 1)
+    return cell not in SOURCES_ONLY or name in SOURCES_ONLY[cell]
+
+
 def label(device):
     """Cell and device name as the sheet has it, such as cdta1 MB13."""
     path, cells = device[0], device[3]
@@ -176,7 +188,7 @@ def main():
 
     instance = "xdut in out vcm iref trim0 trim1 trim2 vdd 0 rudbiq".split()
     found = [device for device in devices(read_subckts([netlist, SCHEMATIC, top]), instance, "", {}, ())
-             if not set(device[3]) & set(TRIODE_CELLS) and label(device) not in IDLE_DEVICES]
+             if judged(device)]
     simulate(folder, "headroom", deck(os.environ["SIGNOFF_HEADER"], netlist, top, vdd, iref, found))
 
     result = margins(read_table(os.path.join(folder, "headroom.txt")), found)

@@ -80,12 +80,17 @@ def transient_deck(header, netlist, vdd, dvdd, stop, supply, reference, dvdd_wav
                    record):
     lines = ["RUDBIQ I/Q pair, calibration from reset"] + includes(header, netlist)
     lines += pair_fixture(vdd, dvdd, supply, reference, dvdd_wave, reset_at, cal_at)
+    # With XSPICE devices in the deck ngspice cuts trtol from 7 to 1, which made a calibration
+    # run take over 40 minutes. xtrtol puts back the default that every analog bench runs
+    # with. KLU is used because this deck has no .noise analysis.
     lines += [
+        ".options klu",
         ".control",
+        "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(TRACES),
-        f"tran 0.5u {stop * 1e6:g}u 0 0.5u",
+        f"tran 0.5u {stop * 1e6:g}u 0 2u",
         f"wrdata {record} " + " ".join(TRACES),
         ".endc",
         ".end",

@@ -80,3 +80,11 @@ def test_parse_value():
     assert headroom.parse_value("1.2meg") == pytest.approx(1.2e6)
     with pytest.raises(MeasureError):
         headroom.parse_value("ten")
+
+
+def test_judged_keeps_sources_and_drops_switches():
+    source = ("xdut.xcalfe.xmnb", "sg13_hv_nmos", {}, ("rudbiq", "calfe"))
+    switch = ("xdut.xcalfe.xmssn", "sg13_hv_nmos", {}, ("rudbiq", "calfe"))
+    trim = ("xdut.xtrim.xm1", "sg13_hv_nmos", {}, ("rudbiq", "trim"))
+    pair = ("xdut.xdda.xm1", "sg13_hv_nmos", {}, ("rudbiq", "dda"))
+    assert [headroom.judged(device) for device in (source, switch, trim, pair)] == [True, False, False, True]

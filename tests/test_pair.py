@@ -56,3 +56,18 @@ def test_fixture_ratio_pins_set_one():
     assert "Rratio0 ratio0 dvdd 1k" in lines
     assert "Rratio1 ratio1 0 1k" in lines
     assert "Rratio8 ratio8 0 1k" in lines
+
+
+def test_transient_deck_restores_trtol():
+    lines = pair.transient_deck("h.spice", "n.spice", 3.3, 1.2, 1e-3, "dc 3.3", "dc 10u", "dc 1.2",
+                                100e-6, 150e-6, "out.txt")
+    control = lines.index(".control")
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in lines[control:tran]
+
+
+def test_supply_order_needs_a_case(monkeypatch):
+    import supply_order
+    monkeypatch.setattr("sys.argv", ["supply_order.py", "early"])
+    with pytest.raises(MeasureError):
+        supply_order.main()

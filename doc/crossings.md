@@ -37,6 +37,25 @@ review V5). An earlier run of this set, with `rshunt=1e13`, stopped the start-up
 fast_mos_slow_passives and 12 uA with "timestep too small". With `rshunt=1e12` it settles
 (`doc/notes/mcore-resistor-body-nets.md`).
 
+### Distortion and dynamic range at the crossings
+
+`dr` and `thd` ran once at each crossing on the drawn core after the bias repairs
+(`signoff sim signoff/crossings/rudbiq_crossings.toml dr thd --corner CROSSING --samples 0`,
+2026-12-25, extracted core, calfe in the path at its receiving levels). Full scale is the 2 kHz
+output amplitude at 1 % THD, and DR is its RMS over the output noise from 100 Hz to 20 kHz.
+
+| Crossing | THD at 0.8 Vpp, 2 kHz, dB | full scale, Vpp | noise, uVrms | DR, dB |
+|---|---|---|---|---|
+| slow_hot | -74.5 | 1.758 | 192.6 | 70.2 |
+| fast_hot_low | -83.6 | 1.757 | 191.2 | 70.2 |
+| fast_mos_slow_passives | -78.9 | 2.211 | 191.7 | 72.2 |
+| slow_mos_fast_passives | -83.8 | 1.888 | 159.7 | 72.4 |
+| fast_mos_cold | -83.9 | 2.306 | 159.3 | 74.2 |
+
+Every crossing meets the 66 dB DR limit and the -50 dB THD limit. Hot at 3.0 V the output
+clips earlier and the noise is higher, so DR falls to 70.2 dB at slow_hot and fast_hot_low,
+under the 72 dB stretch goal.
+
 ### Before the core was drawn
 
 The same run on the schematic, after the bias and reference change (the psrr figures of
