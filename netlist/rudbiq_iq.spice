@@ -54,11 +54,13 @@ xshift D_TRIM0 D_TRIM1 D_TRIM2 D_SELI0 D_SELI1 D_SELQ0 D_SELQ1
 .model tune_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 .model tune_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n
 
+* ngspice folds case, so no digital node may share a port's name: a node "en" was the port EN,
+* which then sat at 2.3 V and pushed 20 mA into DVDD
 ain [RATIO8 RATIO7 RATIO6 RATIO5 RATIO4 RATIO3 RATIO2 RATIO1 RATIO0 DEC_Q DEC_I CAL POWER_OK RST_N CLK]
 + [r8 r7 r6 r5 r4 r3 r2 r1 r0 dq di cl ok rn ck] tune_in
 atune [r8 r7 r6 r5 r4 r3 r2 r1 r0 dq di cl ok rn ck]
-+ [dn md en st sa sq1 sq0 si1 si0 oq5 oq4 oq3 oq2 oq1 oq0 oi5 oi4 oi3 oi2 oi1 oi0 t2 t1 t0] tune_model
-aout [dn md en st sa sq1 sq0 si1 si0 oq5 oq4 oq3 oq2 oq1 oq0 oi5 oi4 oi3 oi2 oi1 oi0 t2 t1 t0]
++ [dn md ena st sa sq1 sq0 si1 si0 oq5 oq4 oq3 oq2 oq1 oq0 oi5 oi4 oi3 oi2 oi1 oi0 t2 t1 t0] tune_model
+aout [dn md ena st sa sq1 sq0 si1 si0 oq5 oq4 oq3 oq2 oq1 oq0 oi5 oi4 oi3 oi2 oi1 oi0 t2 t1 t0]
 + [bdn bmd ben bst bsa bsq1 bsq0 bsi1 bsi0 boq5 boq4 boq3 boq2 boq1 boq0
 + boi5 boi4 boi3 boi2 boi1 boi0 bt2 bt1 bt0] tune_out
 

@@ -163,13 +163,18 @@ def crossing(time, values, level, rising=True):
 
 
 def window_mean(time, values, start, stop):
-    """Time-weighted mean of a trace over a window."""
+    """Time-weighted mean of a trace over a window, by the trapezoidal rule on the simulator's
+    own points, so that a short spike of supply current counts for its real width."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if start < time[0] or stop > time[-1] or start >= stop:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the record")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, values)))
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside],
+                             [np.interp(stop, time, values)]))
+    area = np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(points))
+    return float(area / (stop - start))
 
 
 def code_at(table, vdd, moment):

@@ -71,3 +71,10 @@ def test_supply_order_needs_a_case(monkeypatch):
     monkeypatch.setattr("sys.argv", ["supply_order.py", "early"])
     with pytest.raises(MeasureError):
         supply_order.main()
+
+
+def test_window_mean_counts_a_spike_by_its_width():
+    # 1 A for 1 ns in a 1 ms window is 1 uA, wherever a uniform grid would fall
+    time = np.array([0.0, 0.5e-3, 0.5e-3 + 1e-12, 0.5e-3 + 1e-9, 0.5e-3 + 1e-9 + 1e-12, 1e-3])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    assert pair.window_mean(time, values, 0.0, 1e-3) == pytest.approx(1e-6, rel=1e-2)

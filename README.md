@@ -1,9 +1,58 @@
 # RUDBIQ
 
-RUDBIQ is a 10 kHz, Q = 0.71 second-order low-pass channel filter for the baseband of a
-narrowband sub-GHz receiver, on IHP SG13G2. It runs from one 3.0 to 3.6 V supply over
--40 to 85 C, and uses only the kit's sg13_hv MOS, cap_cmim capacitors and rppd and rhigh
-resistors.
+RUDBIQ is an I/Q pair of 10 kHz, Q = 0.71 second-order low-pass channel filters for the
+baseband of a narrowband sub-GHz receiver, on IHP SG13G2. The pair tunes its own f0 against
+the radio's crystal clock and cancels each channel's output offset whenever the radio raises
+CAL, so that f0 holds over temperature and OUT sits on IN. The analog part runs from one 3.0 to
+3.6 V supply over -40 to 85 C and uses only the kit's sg13_hv MOS, cap_cmim capacitors and
+rppd and rhigh resistors. The calibration logic runs from a 1.2 V DVDD on the kit's standard
+cells.
+
+## The I/Q pair
+
+```
+  INI --[S_sig]--+-- INA --> channel I: filter, trim, offset DAC into N --+--> OUTI
+                 +--[S_p S_0 S_n]-- ladder (VCM + a, VCM, VCM - a)       |
+                                                                         +--> comparator I --+
+  INQ --[S_sig]--+-- INA --> channel Q: the same ------------------------+--> OUTQ           |
+                 +--[S_p S_0 S_n]                                        +--> comparator Q --+
+                                                                                             |
+  CLK, RST_N, CAL, RATIO (DVDD) --> tune --> level shifters --> TRIM, OFS_I, OFS_Q, SEL <----+
+                                    DONE <--          DVDD-good detector forces the receiving state
+```
+
+Each channel is the filter described below with `calfe` in front of it: the signal switch
+S_sig from IN to the filter's input INA, three switches to a shared reference ladder, and a
+signed 6-bit current DAC into node N, fed from IREF through the channel's bias block. While the
+pair receives, S_sig is closed, the ladder and comparators are off and every channel works as
+a plain filter.
+
+A rising edge of CAL starts a calibration. First `tune` drives channel I's INA from the ladder
+with a three-level wave at f_ref = f_clk/(12·m), +a for 120 deg, 0 for 60 deg, -a for 120 deg
+and 0 for 60 deg. Its comparator stores OUT at 3T/4 and compares OUT at T/4 with it, which
+tells whether f0 lies above or below f_ref, and a three-bit SAR keeps the lowest code whose f0
+lies above f_ref. f_ref sits at the midpoint between two codes (9.76 kHz, m = 222 at 26 MHz),
+so the loop ends on the code nearest 10 kHz. Channel Q takes the same code. Then both channels'
+inputs go to the ladder's middle tap, each comparator stores INA and compares OUT with it, and
+a six-bit SAR sets each channel's DAC. DONE rises after 23 reference periods (2.36 ms at
+26 MHz), and every output of `tune` then holds still. With DVDD off or below about 0.9 V, or
+RST_N low, the pair is in the receiving state at code 4 with both DACs at zero.
+
+| Pin | Direction | Description |
+|---|---|---|
+| INI, INQ | input | Signals, DC at VCM, from a buffered source |
+| OUTI, OUTQ | output | Low-pass outputs. Load up to 5 pF and 100 kOhm to VSS each |
+| VCM | output | VDD/3 from the channels' dividers, for gate loads of up to 1 pF |
+| IREFI, IREFQ | input | 10 uA reference current into each pin |
+| CLK | input | Crystal clock at DVDD levels, 26 MHz nominal |
+| RATIO8..RATIO0 | input | m, the reference period in units of 12 clock cycles (222 at 26 MHz) |
+| RST_N | input | Reset, low active |
+| CAL | input | A rising edge starts a calibration |
+| DONE | output | Calibration finished, codes held |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| DVDD | supply | 1.08 to 1.32 V, logic and the low side of the level shifters |
+
+## The filter
 
 The filter is an active series RLC. The input drives a floating capacitor from IN to node N,
 and N is loaded by a synthetic inductor in series with a resistor. A differential-difference
@@ -132,15 +181,14 @@ ground (`rshunt`), without which one operating point took minutes
 
 | Figure of the drawn core | Value |
 |---|---|
-| Bounding box | 142,890 um2 (0.143 mm2) |
+| Bounding box | 171,359 um2 (0.171 mm2) |
 | DRC, the kit's KLayout deck | no error |
 | LVS | match |
-| Extracted wiring capacitance, all nets | 6.65 pF, of which 3.0 pF on resistor bodies |
-| Wiring on p1, d, vref, z and N | 93, 24, 49, 21 and 42 fF |
-| Wiring on the 98 inner nodes of R_big | 43 fF |
+| Extracted wiring capacitance, all nets | 7.41 pF |
+| Wiring on p1, d, vref and N | 93, 25, 50 and 43 fF |
 | Farthest N+ point from a substrate tie (own LU.b measurement) | 16.2 um |
 | Wide-metal space violations (own measurement) | 0 |
-| Phase margin of the multiplier loop, core alone | 85.0 deg at slow |
+| Phase margin of the multiplier loop, core alone | 85.1 deg at slow |
 
 These come from `signoff run signoff/mcore.toml` in the same CI run, which ended SIGNOFF PASS,
 and from its extracted netlist. The planted layout fault (`tests/faults/divider_jumper.patch`,
@@ -175,7 +223,8 @@ the function testbench at the typical corner, so you can see the filter work:
     make test
 
 `make sim BENCH=trim CORNER=slow` runs one testbench at one corner, and `make signoff` runs the
-whole sign-off of the filter and of the drawn core. `make model-test` runs the model's
+whole sign-off of the pair, the filter and the drawn core. `make sim BENCH=calibrate` runs the
+pair from reset through a calibration at typical, which takes about 20 minutes. `make model-test` runs the model's
 self-checking testbench in Icarus. `make sweep` and `make twotone` run the model from the
 parameters of the last sign-off run (slow corner; `MODEL_CORNER=tt` for another, or
 `make model-params` and `MODEL_PARAMS=build/model/spec/model/slow` without a sign-off run), and
@@ -193,20 +242,25 @@ corners. `signoff/mcore.toml` signs off the drawn core on its own: DRC, LVS, the
 the multiplier loop's phase margin and our own LU.b and wide-metal space measurements. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed, with its reason, in `signoff/pending`.
 
-RUDBIQ holds no synthesised logic and no memory. The only digital part is the trim cell's
-3-to-8 decoder, static CMOS gates drawn as transistors and simulated with the rest at every
-code by the trim testbench, so there is no logic testbench, flow run or planted logic fault.
+The calibration logic `tune` is synthesisable SystemVerilog in `logic/`. Its Icarus testbench
+(`make -C logic test`, run by `make test`) checks the sequence against behavioural channels
+over an f0 sweep, the offset SARs, reset, a refused ratio of zero and cal, done, cal, done. In
+the sign-off runs ngspice loads it through `d_cosim` with its outputs buffered by the kit's
+standard cells. The logic rows of the specification (the bench around the real-number model,
+the reset test on the flow's netlist and the stock OpenROAD flow at slow and fast) are not
+built yet and stand in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `layout/` | KLayout scripts of the drawn core: `mcore.py` places `cdta1.py`, the divider array of `divider.py` and C, wires and labels them; `kit.py` holds the kit's layers, PCells and vias; `png.py` draws the picture in `doc/` |
-| `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1` and `cdta2` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py`, both sizing rppd through `rppd.py` |
-| `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C) and `rudbiq.spice` (the top, with Ca and Cf) |
+| `cells/` | xschem leaf schematics and symbols. `bias`, `dda`, `cdta1`, `cdta2`, `calfe`, `ladder`, `cmp`, `levelup`, `leveldown` and `dvddgood` are drawn sheets and the source of their blocks; the regular `trim` sheet is typed out by `trim.py` and `divider.spice` by `divider.py`, both sizing rppd through `rppd.py` |
+| `netlist/` | hand-written SPICE above the leaves: `mcore.spice` (cdta1, divider and C), `rudbiq.spice` (a channel, with Ca, Cf and calfe), `shift.spice` (the level shifters and the DVDD-good detector) and `rudbiq_iq.spice` (the pair, with `tune` through `d_cosim`) |
+| `logic/` | the calibration logic `tune` in SystemVerilog, its Icarus testbench and the wrapper that `d_cosim` loads |
 | `benches/` | ngspice testbenches, one per figure group |
 | `model/` | the real-number model `rudbiq.sv`, its self-checking testbench and the record bench that the scripts drive |
-| `scripts/` | Python measurements: THD, f0 and Q, trim search, noise integration and dynamic range, our own LU.b and wide-metal space measurement of the drawn core, the model bench and its fits, the amplitude sweep, the two-tone records and the datasheet plots |
+| `scripts/` | Python measurements: the pair's calibration and supply-order runs (`calibrate.py`, `supply_order.py`, `pair.py`), the headroom of every source, THD, f0 and Q, trim search, noise integration and dynamic range, our own LU.b and wide-metal space measurement of the drawn core, the model bench and its fits, the amplitude sweep, the two-tone records and the datasheet plots |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`rudbiq.toml` for the filter, `mcore.toml` for the drawn core), the locked limits and the pending list; `crossings/` and `records/` hold the configurations of runs made once outside CI |
 | `doc/` | the datasheet with its figures, the design review table, the crossings and the notes on design failures |

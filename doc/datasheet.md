@@ -118,9 +118,13 @@ at slow and -38.6 to +38.4 mV at fast, against +-36 mV. This row stays open in
 `signoff/pending` after three recorded attempts (`doc/notes/cdta1-offset-matching.md`). A
 receiver that needs less must take out the DC after the filter.
 
-The full scale is 1.8 Vpp at 2 kHz at the slow corner. Across the band it is lower, because N
-carries (1 - H) IN, up to 1.27 IN near 13 kHz: a 1.0 Vpp sine at 13 kHz gives -51 dB THD at
-slow. We state full scale as 1.3 Vpp below 5 kHz and 1.0 Vpp across the band.
+Full scale is the output amplitude at 1 % THD. At 2 kHz it is the figure in the table above,
+1.8 Vpp or more at every corner. Near the band edge N carries up to 1.27 times IN, so the
+input limits first. At 13 kHz and code 4, 1 % THD comes at an input of 1.35, 1.21 and
+1.26 Vpp at tt, slow and fast, an output of 0.67, 0.45 and 0.83 Vpp, and a dynamic range of
+62.5, 59.8 and 63.7 dB over the same output noise (`dr_13k` in `signoff/records/`, run once
+outside CI on 2026-12-25, extracted core). A source that keeps IN under 1.2 Vpp across the band
+therefore stays under 1 % THD.
 
 Out-of-band blockers reach N as they reach IN, because above the passband N follows IN
 (|V(N) / V(IN)| = 1.003 at 150 kHz in the model bench's AC at slow), so the difference
