@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from bench import code_levels
+from bench import code_alters
 from measure import MeasureError
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -32,6 +32,10 @@ def includes(header, netlist):
         f'.model tune_model d_cosim simulation="ivlng" sim_args=["{image}"]',
         "",
     ]
+
+
+# each output loaded as the filter's own benches load OUT
+OUTPUT_LOADS = ["Cli outi 0 5p", "Rli outi 0 100k", "Clq outq 0 5p", "Rlq outq 0 100k", ""]
 
 
 def logic_pin(name, wave):
@@ -63,12 +67,7 @@ def pair_fixture(vdd, dvdd, supply, reference, dvdd_wave, reset_at, cal_at):
     lines += [
         f"xdut {PAIR_PINS} rudbiq_iq",
         "Cdone done 0 10f",
-        "Cli outi 0 5p",
-        "Rli outi 0 100k",
-        "Clq outq 0 5p",
-        "Rlq outq 0 100k",
-        "",
-    ]
+    ] + OUTPUT_LOADS
     return lines
 
 
@@ -120,17 +119,8 @@ def channels_fixture(vdd):
         "xladder ladp lad0 ladn 0 vdd 0 ladder",
         "xcmpi outi inai 0 0 0 0 deci ibcmpi vdd 0 cmp",
         "xcmpq outq inaq 0 0 0 0 decq ibcmpq vdd 0 cmp",
-        "Cli outi 0 5p",
-        "Rli outi 0 100k",
-        "Clq outq 0 5p",
-        "Rlq outq 0 100k",
-        "",
-    ]
+    ] + OUTPUT_LOADS
     return lines
-
-
-def code_alters(code, vdd):
-    return [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
 
 
 def ac_deck(header, netlist, vdd, codes, record):
