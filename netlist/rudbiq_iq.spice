@@ -54,9 +54,7 @@ xshift D_TRIM0 D_TRIM1 D_TRIM2 D_SELI0 D_SELI1 D_SELQ0 D_SELQ1
 .model tune_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 .model tune_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n
 
-* ngspice folds case, so no digital node may share a port's name. A node named en was the port
-* EN, which then sat at 2.3 V and pushed 20 mA into DVDD. Keep double quotes out of comments
-* here too: one stopped the deck or left the logic dead.
+* no digital node may share a port name, because ngspice folds case
 ain [RATIO8 RATIO7 RATIO6 RATIO5 RATIO4 RATIO3 RATIO2 RATIO1 RATIO0 DEC_Q DEC_I CAL POWER_OK RST_N CLK]
 + [r8 r7 r6 r5 r4 r3 r2 r1 r0 dq di cl ok rn ck] tune_in
 atune [r8 r7 r6 r5 r4 r3 r2 r1 r0 dq di cl ok rn ck]
