@@ -557,3 +557,18 @@ Its findings, and the cases that came up while building the pair:
      - serious
      - 10 pF of MIM on each tap (``doc/notes/ladder-tap-oscillation.md``).
      - ``calibrate``; a two-channel transient on the middle tap at tt, slow and fast.
+   * - P10
+     - At slow the whole pair stops with "timestep too small" 2 us into the calibrate bench's
+       10 us supply ramp, and a 50 us ramp stops too, so the pair's rows at slow have no
+       figure.
+     - serious
+     - None yet. A start from the operating point with RST_N low passes 80 us at tt, slow
+       and fast; a whole calibration from it is the next run.
+     - ``cal_f0_i`` and the other calibrate rows, in ``signoff/pending``.
+   * - P11
+     - Within the pair's tune_cells a digital node named en was also the port EN, because
+       ngspice folds case, so the enable line sat at 2.3 V and 20 mA flowed into DVDD.
+     - moderate
+     - Node renamed (``doc/notes/tune-enable-node-name.md``); a comment quoting the old name
+       then stopped the deck (``doc/notes/pair-netlist-comment.md``).
+     - The DVDD current printed by ``calibrate``.

@@ -98,9 +98,56 @@ run at typical with the 100 kOhm load on the VCM pin, Q fell to 0.58, under the 
 
 ## Results
 
+### The pair
+
+The pair calibrates itself from reset at typical. In the `calibrate` run below, RST_N rises
+at 100 us and CAL at 150 us, the loop picks code 4, which the AC of channel I at every code
+also finds nearest 10 kHz, both channels end at f0 = 9,936 Hz, and OUT - IN reads 0.72 mV on
+both channels after DONE. The figures come from `signoff sim signoff/rudbiq.toml BENCH
+--corner CORNER` runs of 2026-12-25 on the circuits of this commit, the core extracted
+(capacitance only) wherever a bench holds mcore, and `tune` in Icarus through `d_cosim`. The
+calibrate run predates the renaming of the logic's enable node
+(`doc/notes/tune-enable-node-name.md`), which changed only the current drawn from DVDD.
+
+| Row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| f0 of channel I after calibration from reset, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | not run | extracted core |
+| f0 of channel Q, which takes channel I's code, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | not run | extracted core |
+| Chosen code less the nearest code | 0 | 0 (code 4) | | | extracted core |
+| OUT - IN after calibration, channel I and Q, mV | -10 to 10 | 0.72, 0.72 | | | extracted core |
+| CAL to DONE, us | at most 2500 | 2382 | | | extracted core, logic in Icarus |
+| Gain of I over Q, 100 Hz to 10 kHz, 3 sigma of 30 samples, dB | -0.1 to 0.1 | -0.154 to +0.135, missed | | | extracted core |
+| Phase of I against Q, 3 sigma of 30 samples, deg | -1 to 1 | -0.80 to +0.81 | | | extracted core |
+| Code with DVDD off, with DVDD 300 us late, after DVDD lost in a calibration | 4 | 4, 4, 4 | | | extracted core |
+| OUT - IN in those cases, mV | -12 to 12 | -3.5 | | | extracted core |
+| S_sig resistance over VCM +- 0.65 V, Ohm | at most 300 | 129 | 188 | 109 | schematic |
+| Output noise added by the offset DAC at full scale, uVrms | at most 10 | 6.94 | 6.68 | 6.96 | schematic |
+| Offset DAC current at the top and bottom codes, uA | at least 3.5 | 3.69, 3.80 | 3.67, 3.78 | 3.70, 3.81 | schematic |
+| Ladder current while receiving, nA | at most 100 | 0.06 | 0.06 | 0.43 | schematic |
+| Comparator compare-path delay, ns | at most 100 | 10.8 | 11.0 | 10.3 | schematic |
+| Comparator residual offset, mV | -2 to 2 | 0.32 | 0.51 | 0.06 | schematic |
+| Comparator auto-zero loop phase margin, deg | at least 45 | 99.0 | 99.4 | 97.9 | schematic |
+| DVDD at which the DVDD-good detector releases and trips, V | rise at most 1.0 | 0.953, 0.887 | 0.978, 0.916 | 0.943, 0.874 | schematic |
+| Worst Vds - Vdsat of every source, mirror, cascode and pair, mV | at least 50 | 171.5 | 81.6 | 119.9 | core on its schematic |
+| The same at IREF 8 and 12 uA, mV | at least 50 | 105.6, 127.8 | 95.6, 53.2 | 61.7, 61.2 | core on its schematic |
+
+The pair draws 1,585 uA from VDD while it receives and 1,704 uA while it calibrates (the
+calibrate run at tt). Against twice the filter's 763 uA in the run of deaef6e, before the bias
+repairs, that is about 30 uA a channel more while receiving, where the plan allows 20 uA a
+channel for the added parts. How much of it the repairs' tail bias line takes was not
+measured. Calibrating adds 60 uA a channel. At slow the calibrate bench stops with "timestep too small" 2 us into its
+supply ramp, and at fast it has not run to its end yet, so the pair's rows at those corners
+stand in `signoff/pending`. A start from the operating point with RST_N low gets past 80 us at
+every corner and is the next step. The I/Q gain match misses under mismatch and is open too.
+
+### The filter
+
+
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
 clone of commit deaef6e on 2026-12-25 (22 min 35 s on 8 cores), copied from its
-`spec/table.md`. Later commits changed only documents. Every testbench that contains mcore
+`spec/table.md`, before the bias repairs of the third review and before calfe stood in the
+channel's path. Every row is rerun by CI on every landing; the figures below were not updated
+from those runs. Every testbench that contains mcore
 simulates the extracted core (capacitance only, from `build/layout/mcore.gds`) with the other
 blocks on their schematics, marked "extracted core" in the last column; the sign-off table
 itself says "on the schematic" for these rows, because bias, dda, cdta2 and trim are not drawn.
