@@ -107,7 +107,9 @@ both channels after DONE. The figures come from `signoff sim signoff/rudbiq.toml
 --corner CORNER` runs of 2026-12-25 on the circuits of this commit, the core extracted
 (capacitance only) wherever a bench holds mcore, and `tune` in Icarus through `d_cosim`. The
 calibrate run predates the renaming of the logic's enable node
-(`doc/notes/tune-enable-node-name.md`), which changed only the current drawn from DVDD.
+(`doc/notes/tune-enable-node-name.md`). After the renaming, the same bench in the clean-clone
+CI run stopped with "timestep too small" at 558 us, in the f0 loop, so every calibrate row
+stands in `signoff/pending` until the run is made robust.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
@@ -136,8 +138,7 @@ calibrate run at tt). Against twice the filter's 763 uA in the run of deaef6e, b
 repairs, that is about 30 uA a channel more while receiving, where the plan allows 20 uA a
 channel for the added parts. How much of it the repairs' tail bias line takes was not
 measured. Calibrating adds 60 uA a channel. At slow the calibrate bench stops with "timestep too small" 2 us into its
-supply ramp, and at fast it has not run to its end yet, so the pair's rows at those corners
-stand in `signoff/pending`. A start from the operating point with RST_N low gets past 80 us at
+supply ramp. A start from the operating point with RST_N low gets past 80 us at
 every corner and is the next step. The I/Q gain match misses under mismatch and is open too.
 
 ### The filter
