@@ -108,13 +108,14 @@ both channels after DONE. The figures come from `signoff sim signoff/rudbiq.toml
 (capacitance only) wherever a bench holds mcore, and `tune` in Icarus through `d_cosim`. The
 calibrate run predates the renaming of the logic's enable node
 (`doc/notes/tune-enable-node-name.md`). After the renaming, the same bench in the clean-clone
-CI run stopped with "timestep too small" at 558 us, in the f0 loop, so every calibrate row
-stands in `signoff/pending` until the run is made robust.
+CI run stopped with "timestep too small" at 558 us, in the f0 loop, as did the supply_lost bench
+at the same instant, so every calibrate row and the rows of a DVDD lost in a calibration
+stand in `signoff/pending` until the run is made robust.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| f0 of channel I after calibration from reset, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | not run | extracted core |
-| f0 of channel Q, which takes channel I's code, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | not run | extracted core |
+| f0 of channel I after calibration from reset, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | stops at 1.02 ms | extracted core |
+| f0 of channel Q, which takes channel I's code, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | stops at 1.02 ms | extracted core |
 | Chosen code less the nearest code | 0 | 0 (code 4) | | | extracted core |
 | OUT - IN after calibration, channel I and Q, mV | -10 to 10 | 0.72, 0.72 | | | extracted core |
 | CAL to DONE, us | at most 2500 | 2382 | | | extracted core, logic in Icarus |
