@@ -563,8 +563,8 @@ Its findings, and the cases that came up while building the pair:
        figure.
      - serious
      - None yet. A start from the operating point with RST_N low passes 80 us at tt, slow
-       and fast; a whole calibration from it is the next run. At tt the bench also stopped
-       at 558 us in the clean-clone CI run, after the node renaming of P11.
+       and fast. After the node renaming of P11 the clean-clone CI run got through the
+       ramp at slow and calibrated there, but stopped at 558 us at tt and 1.02 ms at fast.
      - ``cal_f0_i`` and the other calibrate rows, in ``signoff/pending``.
    * - P11
      - Within the pair's tune_cells a digital node named en was also the port EN, because

@@ -114,8 +114,8 @@ stand in `signoff/pending` until the run is made robust.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| f0 of channel I after calibration from reset, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | stops at 1.02 ms | extracted core |
-| f0 of channel Q, which takes channel I's code, Hz | 9600 to 10400 | 9936 | stops in the supply ramp | stops at 1.02 ms | extracted core |
+| f0 of channel I after calibration from reset, Hz | 9600 to 10400 | 9936 | code 7, see below | stops at 1.02 ms | extracted core |
+| f0 of channel Q, which takes channel I's code, Hz | 9600 to 10400 | 9936 | code 7, see below | stops at 1.02 ms | extracted core |
 | Chosen code less the nearest code | 0 | 0 (code 4) | | | extracted core |
 | OUT - IN after calibration, channel I and Q, mV | -10 to 10 | 0.72, 0.72 | | | extracted core |
 | CAL to DONE, us | at most 2500 | 2382 | | | extracted core, logic in Icarus |
@@ -138,8 +138,8 @@ The pair draws 1,585 uA from VDD while it receives and 1,704 uA while it calibra
 calibrate run at tt). Against twice the filter's 763 uA in the run of deaef6e, before the bias
 repairs, that is about 30 uA a channel more while receiving, where the plan allows 20 uA a
 channel for the added parts. How much of it the repairs' tail bias line takes was not
-measured. Calibrating adds 60 uA a channel. At slow the calibrate bench stops with "timestep too small" 2 us into its
-supply ramp. A start from the operating point with RST_N low gets past 80 us at
+measured. Calibrating adds 60 uA a channel. In the clean-clone CI run the calibrate bench ran to DONE at slow (code 7, OUT - IN 1.76 mV
+on both channels, CAL to DONE 2,382 us, 1 nA from DVDD) and stopped at 1.02 ms at fast. A start from the operating point with RST_N low gets past 80 us at
 every corner and is the next step. The I/Q gain match misses under mismatch and is open too.
 
 ### The filter
