@@ -16,7 +16,7 @@ SETTLE_S = 300e-6
 # Devices that leave saturation on purpose: the trim cell's switches and decoder, and the
 # comparator's bias copy, which has no load while the channel receives. In calfe only the DAC's
 # reference (MNB, MNF, MPB) conducts as a source at the receiving code 0; its switches and gates
-# are switches, and its unit sources are off, their compliance judged by the calfe bench. Every
+# are switches, and its unit sources are off (the calfe bench prints their compliance). Every
 # other MOS of the filter is a source, a mirror, a cascode or a pair and must keep its margin.
 TRIODE_CELLS = ("trim",)
 IDLE_DEVICES = ("bias MP6", "bias MPC5")
@@ -123,10 +123,10 @@ def deck(header, netlist, top, vdd, iref, found):
 
 def judged(device):
     """Whether a device is a source, mirror, cascode or pair that must keep its margin."""
-    cells = device[3]
-    if set(cells) & set(TRIODE_CELLS) or label(device) in IDLE_DEVICES:
+    name = label(device)
+    if set(device[3]) & set(TRIODE_CELLS) or name in IDLE_DEVICES:
         return False
-    cell, name = label(device).split(" ", 1)
+    cell, name = name.split(" ", 1)
     return cell not in SOURCES_ONLY or name in SOURCES_ONLY[cell]
 
 

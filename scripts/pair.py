@@ -80,7 +80,7 @@ def transient_deck(header, netlist, vdd, dvdd, stop, supply, reference, dvdd_wav
     lines = ["RUDBIQ I/Q pair, calibration from reset"] + includes(header, netlist)
     lines += pair_fixture(vdd, dvdd, supply, reference, dvdd_wave, reset_at, cal_at)
     # With XSPICE devices in the deck ngspice cuts trtol from 7 to 1, which made a calibration
-    # run take over 40 minutes. xtrtol puts back the default that every analog bench runs
+    # run take over an hour. xtrtol puts back the default that every analog bench runs
     # with. KLU is used because this deck has no .noise analysis.
     lines += [
         ".options klu",
