@@ -573,3 +573,9 @@ Its findings, and the cases that came up while building the pair:
      - Node renamed (``doc/notes/tune-enable-node-name.md``); a comment quoting the old name
        then stopped the deck (``doc/notes/pair-netlist-comment.md``).
      - The DVDD current printed by ``calibrate``.
+   * - P12
+     - Datasheet rows read as 1.0 Vpp out at 13 kHz, as the trimmed part's noise and DR,
+       and as the present circuit's.
+     - minor
+     - Rows name 1.0 Vpp in, code 4 and deaef6e's place before the repairs.
+     - No run.

@@ -191,7 +191,7 @@ run at five crossings of the ranges on the extracted core (`doc/crossings.md`). 
 | Worst phase margin of the common-gate inputs' local loops (transistors) | at least 45 | 56.49 | deg | fast | 56.49 | 124.31 | met | extracted core |
 | Difference between the model's f0 and the transistors' f0 at the same corner | at most 3 | 0.72804 | % | fast | 0.55249 | 0.72804 | met | model against extracted core |
 | Two-tone SFDR of the model, stretch goal | at least 60 | 73.759 | dB | slow | 73.759 | 81.929 | met (stretch) | model |
-| THD at OUT of a 1.0 Vpp 13 kHz sine, where N swings most; full scale across the band (transistors) | at most -40 | -50.946 | dB | slow | -58.022 | -50.946 | met | extracted core |
+| THD at OUT with a 1.0 Vpp 13 kHz input, where N swings most (transistors) | at most -40 | -50.946 | dB | slow | -58.022 | -50.946 | met | extracted core |
 | Overshoot of a 0.8 Vpp 1 kHz square; Q = 0.781 alone gives 7.3 %, so more is ringing (transistors) | at most 8 | 4.7478 | % | tt | 4.6562 | 4.7478 | met | extracted core |
 | Re{Y_N} of the inductor at 1 kHz; a negative value latches the filter (transistors) | at least 0 | 49.273 | uS | slow | 49.273 | 59.264 | met | schematic |
 | Q at every one of the eight trim codes (transistors) | at least 0.639, at most 0.781 | 0.71901 |  | fast | 0.70983 | 0.71901 | met | extracted core |
@@ -203,6 +203,9 @@ run at five crossings of the ranges on the extracted core (`doc/crossings.md`). 
 | Q of the model at the nominal code, from the block benches alone; a slip in a block that sets Q moves it (model) | at least 0.639, at most 0.781 | 0.71758 |  | fast | 0.71104 | 0.71758 | met | model |
 | The model's 1 %-THD output amplitude at 2 kHz against the transistors' at the same corner (model, transistors) | at most 10 | 1.1548 | % | slow | 0.71959 | 1.1548 | met | model against extracted core |
 | Worst rejection of VDD ripple at OUT - VCM from 100 Hz to 20 kHz, IN held at VCM by the preceding stage (transistors) | at least 40 | 40.709 | dB | slow | 40.709 | 43.386 | met | extracted core |
+
+The two dynamic range rows are measured at code 4 at every corner. At the fast corner's own
+code (code 1) the output noise is higher, and the 72 dB stretch goal is missed there.
 
 ## The drawn core
 

@@ -43,6 +43,7 @@ fast_mos_slow_passives and 12 uA with "timestep too small". With `rshunt=1e12` i
 (`signoff sim signoff/crossings/rudbiq_crossings.toml dr thd --corner CROSSING --samples 0`,
 2026-12-25, extracted core, calfe in the path at its receiving levels). Full scale is the 2 kHz
 output amplitude at 1 % THD, and DR is its RMS over the output noise from 100 Hz to 20 kHz.
+Both were measured at code 4, not at the code that a part at the crossing would trim to.
 
 | Crossing | THD at 0.8 Vpp, 2 kHz, dB | full scale, Vpp | noise, uVrms | DR, dB |
 |---|---|---|---|---|

@@ -77,8 +77,9 @@ slow corner needs code 7 and the fast corner code 1.
 ## Characteristics
 
 Every figure below comes from one `signoff run signoff/rudbiq.toml` by `.ci/run` on a clean
-clone of commit deaef6e on 2026-12-25, at the corners tt (27 C, 3.3 V), slow (ss, -40 C,
-3.0 V) and fast (ff, 85 C, 3.6 V), unless a row says otherwise. The figures of this page were
+clone of commit deaef6e on 2026-12-25, before the bias repairs of the third review and before
+calfe stood in the channel's path, at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and
+fast (ff, 85 C, 3.6 V), unless a row says otherwise. The figures of this page were
 drawn from that run's folders by `make sweep twotone plots`. "Extracted core" means the filter
 on transistors with the multiplier core extracted from its layout (capacitance only) and the
 bias, difference amplifier, inductor and trim on their schematics. "Model" means the real-number model below,
@@ -98,10 +99,10 @@ with its parameters from block simulations at the same corner.
 | C_eff deviation from 100 C, 200 Hz to 20 kHz, % | 0.41 | 0.69 | 0.29 | at most 5 | extracted core |
 | Multiplier phase from -90 deg, 200 Hz to 20 kHz, deg | 3.98 | 4.25 | 3.75 | at most 6 | extracted core |
 | THD at 0.8 Vpp out, 2 kHz, dB | -79.1 | -74.8 | -81.8 | at most -50 | extracted core |
-| THD at 1.0 Vpp out, 13 kHz, dB | -58.0 | -50.9 | -57.3 | at most -40 | extracted core |
-| Full scale (1 % THD at 2 kHz), Vpp | 2.06 | 1.83 | 2.19 | | extracted core |
-| Output noise, 100 Hz to 20 kHz, uVrms | 177 | 159 | 190 | | extracted core |
-| Dynamic range, dB | 72.3 | 72.2 | 72.2 | at least 66 | extracted core |
+| THD at 1.0 Vpp in, 13 kHz, dB | -58.0 | -50.9 | -57.3 | at most -40 | extracted core |
+| Full scale (1 % THD at 2 kHz) at code 4, Vpp | 2.06 | 1.83 | 2.19 | | extracted core |
+| Output noise at code 4, 100 Hz to 20 kHz, uVrms | 177 | 159 | 190 | | extracted core |
+| Dynamic range at code 4, dB | 72.3 | 72.2 | 72.2 | at least 66 | extracted core |
 | Supply rejection of OUT - VCM, 100 Hz to 20 kHz, dB | 43.4 | 40.7 | 43.2 | at least 40 | extracted core |
 | Supply current, uA | 763 | 730 | 800 | at most 1200 at tt | extracted core |
 | Start-up to within 10 mV, us | 64 | 75 | 54 | at most 500 | extracted core |
