@@ -83,6 +83,18 @@ def simulate(folder, name, lines):
         log.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasureError(f"ngspice exited {run.returncode} on {name}, see {name}.log")
+    fault = cosim_fault(run.stdout + run.stderr)
+    if fault:
+        raise MeasureError(f"the logic did not run in {name} ({fault}), see {name}.log")
+
+
+def cosim_fault(log):
+    """The first line of an ngspice log that shows a d_cosim model without its logic, or None.
+    ngspice runs on after such a fault with the logic's outputs stuck at zero."""
+    for line in log.splitlines():
+        if "XSPICE/co-simulator" in line or "Unable to open input file" in line:
+            return line.strip()
+    return None
 
 
 def run_script(label, main, *arguments):

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bench import run_script, simulate  # noqa: E402
 from measure import MeasureError, best_code, emit, f0_and_q, read_table  # noqa: E402
-from pair import ac_deck, code_at, crossing, transient_deck, window_mean  # noqa: E402
+from pair import ac_deck, code_at, crossing, stage_image, transient_deck, window_mean  # noqa: E402
 
 TARGET_HZ = 10e3
 RESET_S = 100e-6
@@ -28,6 +28,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
+    stage_image(folder)
     # calibration from reset
     simulate(folder, "calibrate", transient_deck(
         header, netlist, vdd, dvdd, STOP_S, f"pwl(0 0 10u {vdd})", "pwl(0 0 10u 10u)",

@@ -1,6 +1,7 @@
 """Decks of the I/Q pair: the calibrating transient and the AC of both channels."""
 
 import os
+import shutil
 
 import numpy as np
 
@@ -17,11 +18,18 @@ PAIR_PINS = ("ini inq outi outq vcm irefi irefq vdd 0 dvdd clk rst_n cal "
              + " ".join(f"ratio{bit}" for bit in range(9)) + " done")
 
 
-def includes(header, netlist):
-    root = os.getcwd()
-    image = os.path.join(root, IMAGE)
+def stage_image(folder):
+    """Copy the logic's image into the run folder, which the decks name by its bare file name.
+    ngspice folds the .model line to lower case, so an absolute path with a capital letter in
+    it (a mktemp checkout) names no file and the logic runs dead."""
+    image = os.path.join(os.getcwd(), IMAGE)
     if not os.path.isfile(image):
         raise MeasureError(f"{image}: no such file (make logic)")
+    shutil.copyfile(image, os.path.join(folder, os.path.basename(IMAGE)))
+
+
+def includes(header, netlist):
+    root = os.getcwd()
     return [
         f".include {header}",
         f".include {netlist}",
@@ -29,7 +37,7 @@ def includes(header, netlist):
         f".include {os.path.join(root, 'netlist/rudbiq.spice')}",
         f".include {os.path.join(root, 'netlist/shift.spice')}",
         f".include {os.path.join(root, 'netlist/rudbiq_iq.spice')}",
-        f'.model tune_model d_cosim simulation="ivlng" sim_args=["{image}"]',
+        f'.model tune_model d_cosim simulation="ivlng" sim_args=["{os.path.basename(IMAGE)}"]',
         "",
     ]
 

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bench import run_script, simulate  # noqa: E402
 from measure import MeasureError, emit, read_table  # noqa: E402
-from pair import code_at, transient_deck, window_mean  # noqa: E402
+from pair import code_at, stage_image, transient_deck, window_mean  # noqa: E402
 
 LATE_S = 300e-6
 LOST_S = 0.8e-3
@@ -34,6 +34,7 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    stage_image(folder)
     supply = f"pwl(0 0 10u {vdd})"
     reference = "pwl(0 0 10u 10u)"
 

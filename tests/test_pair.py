@@ -78,3 +78,21 @@ def test_window_mean_counts_a_spike_by_its_width():
     time = np.array([0.0, 0.5e-3, 0.5e-3 + 1e-12, 0.5e-3 + 1e-9, 0.5e-3 + 1e-9 + 1e-12, 1e-3])
     values = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
     assert pair.window_mean(time, values, 0.0, 1e-3) == pytest.approx(1e-6, rel=1e-2)
+
+
+def test_stage_image_copies_the_logic_into_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "build" / "logic").mkdir(parents=True)
+    (tmp_path / "build" / "logic" / "tune_cosim.vvp").write_text("image")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.chdir(tmp_path)
+    pair.stage_image(str(run))
+    assert (run / "tune_cosim.vvp").read_text() == "image"
+    model = [line for line in pair.includes("h.spice", "n.spice") if "d_cosim" in line][0]
+    assert 'sim_args=["tune_cosim.vvp"]' in model
+
+
+def test_stage_image_without_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(MeasureError):
+        pair.stage_image(str(tmp_path))

@@ -175,3 +175,18 @@ def test_blockers_post_without_record_fails(tmp_path):
     assert result.returncode != 0
     (tmp_path / "blockers.txt").write_text(" time v(in) v(out)\n 0 1 1\n 1e-6 x 1\n 2e-6 1 1\n")
     assert run_post("blockers_post.py", tmp_path).returncode != 0
+
+
+def test_cosim_fault_finds_a_dead_logic():
+    import bench
+    log = ("Circuit: pair\n"
+           "Instance: a.xdut.xtune.atune   Message: Warning: mismatched XSPICE/co-simulator input counts: 15/0.\n"
+           "/tmp/tmp.f46aobz5o3/build/logic/tune_cosim.vvp: Unable to open input file.\n")
+    assert "15/0" in bench.cosim_fault(log)
+    assert "Unable to open" in bench.cosim_fault(log.split("\n", 2)[2])
+
+
+def test_cosim_fault_passes_a_clean_log():
+    import bench
+    assert bench.cosim_fault("Circuit: pair\nNo. of Data Rows : 6009\n") is None
+    assert bench.cosim_fault("") is None
